@@ -1,0 +1,49 @@
+"""Shared steps of the bench scripts"""
+
+import math
+import os
+import sys
+
+sys.path.insert(0, os.getcwd())
+from measure import figures, raw, spectrum  # noqa: E402
+
+# Coherent window: 50 ns holds whole periods of every 20 MHz multiple
+WINDOW = 50e-9
+IF_FREQUENCY = 20e6
+LO_DRIVE = 0.4472
+
+
+def read(name):
+    """Read the last plot a bench wrote into its run folder."""
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+    print(f"reading {path}", file=sys.stderr)
+    return raw.read_last_plot(path)
+
+
+def differential(plot, positive="if_p", negative="if_n"):
+    return plot[positive] - plot[negative]
+
+
+def line(plot, values, start, frequency, window=WINDOW):
+    """Peak amplitude of one line over a coherent window."""
+    return float(spectrum.lines(plot["time"], values, start, window, [frequency])[0])
+
+
+def mean(plot, values, start, window=WINDOW):
+    """Mean over a coherent window."""
+    frequencies, amplitudes = spectrum.spectrum(plot["time"], values, start, window)
+    return float(amplitudes[0])
+
+
+def open_circuit(power_dbm):
+    return figures.available_to_open_circuit(power_dbm)
+
+
+def gain_db(if_amplitude, power_dbm):
+    return figures.conversion_gain_db(if_amplitude, open_circuit(power_dbm))
+
+
+def report(name, value, digits=4):
+    if value is None or not math.isfinite(value):
+        raise SystemExit(f"{name} is not a finite number: {value}")
+    print(f"{name} = {value:.{digits}f}")

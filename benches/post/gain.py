@@ -1,0 +1,29 @@
+"""Gain bench figures"""
+
+import common
+
+# Read the run
+plot = common.read("gain.raw")
+start = 60e-9
+
+# Gain at the output and across the IF nodes
+output = common.differential(plot)
+nodes = common.differential(plot, "xdut.x", "xdut.y")
+cg = common.gain_db(common.line(plot, output, start, common.IF_FREQUENCY), -30)
+node_gain = common.line(plot, nodes, start, common.IF_FREQUENCY) / (common.open_circuit(-30) / 2)
+
+# DC levels of the IF nodes, replicas and followers
+x_dc = common.mean(plot, plot["xdut.x"], start)
+y_dc = common.mean(plot, plot["xdut.y"], start)
+supply = common.mean(plot, plot["vdd"], start)
+
+common.report("cg_db", cg, 3)
+common.report("gnode", node_gain, 3)
+common.report("x_dc", x_dc)
+common.report("y_dc", y_dc)
+common.report("vrl", supply - (x_dc + y_dc) / 2)
+common.report("v_inj", common.mean(plot, plot["xdut.v_inj"], start))
+common.report("v_locm", common.mean(plot, plot["xdut.v_locm"], start))
+common.report("vb_rf", common.mean(plot, plot["xdut.vb_rf"], start))
+common.report("if_p_dc", common.mean(plot, plot["if_p"], start))
+common.report("if_n_dc", common.mean(plot, plot["if_n"], start))

@@ -1,0 +1,31 @@
+* IF load with current injection
+
+* Each injector sources current into its own node and is steered by the
+* opposite node through a resistive divider, k = RB/(RB + RC).
+.subckt if_load x y v_inj vdd vss
+
+* Load resistors, 0.41 kohm for VRL 0.24 V at the current that RL carries
+xload_x vdd x vss rppd w=4u l=6u b=0
+xload_y vdd y vss rppd w=4u l=6u b=0
+
+* Injectors, 0.19 mA each at gm/ID 13, L 0.5 um for an Early voltage that keeps the replica error small
+xinject_x x gate_x vdd vdd sg13_lv_pmos w=160u l=0.5u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
+xinject_y y gate_y vdd vdd sg13_lv_pmos w=160u l=0.5u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
+
+* Gate networks, RB 1.35 kohm and RC 7.6 kohm give k 0.15 with 23 uA each
+xrb_x v_inj gate_x vss rppd w=1u l=4.9u b=0
+xrc_x gate_x y vss rppd w=1u l=29u b=0
+xrb_y v_inj gate_y vss rppd w=1u l=4.9u b=0
+xrc_y gate_y x vss rppd w=1u l=29u b=0
+
+* Limiters, anti-parallel diodes that stay off below one threshold across x-y
+xclamp_x x x y vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xclamp_y y y x vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* IF pole capacitor, 0.43 pF across x-y puts the pole near 400 MHz
+xpole x y cap_cmim w=17u l=17u
+
+* Wire loads, estimated
+xwire_x x vss cparasitic c=30f
+xwire_y y vss cparasitic c=30f
+.ends if_load

@@ -1,0 +1,23 @@
+* RF transconductor
+
+* Pseudo-differential common-source pair with no tail, so the full
+* 1.14 V stack is left for the quad and the IF swing.
+.subckt rf_gm rf_p rf_n d_p d_n vb_rf vss
+
+* Input couplers, 1.0 pF with the 5 kohm feed gives a 5 ns bias time constant
+xcouple_p rf_p gate_p cap_cmim w=26u l=26u
+xcouple_n rf_n gate_n cap_cmim w=26u l=26u
+
+* Gate feeds from vb_rf, 5 kohm is 50 times the source so the gate sees all of it
+xfeed_p gate_p vb_rf vss rppd w=0.5u l=9.3u b=0
+xfeed_n gate_n vb_rf vss rppd w=0.5u l=9.3u b=0
+
+* Transconductors, 0.75 mA each at gm/ID 7 (VOV 0.26 V), 18 unit fingers against the 1 finger reference
+* in bias, since the lower VDS here costs 15% of the current
+xgm_p d_p gate_p vss vss sg13_lv_nmos w=18u l=0.13u ng=18 as=3.72p ad=3.42p ps=27.44u pd=24.84u
+xgm_n d_n gate_n vss vss sg13_lv_nmos w=18u l=0.13u ng=18 as=3.72p ad=3.42p ps=27.44u pd=24.84u
+
+* Wire loads, estimated
+xwire_gp gate_p vss cparasitic c=10f
+xwire_gn gate_n vss cparasitic c=10f
+.ends rf_gm
