@@ -1,5 +1,7 @@
 * LO buffer
 
+.subckt lo_buffer lo_p lo_n gate_p gate_n v_locm vdd vss
+
 * Each phase is a coupled, self-biased inverter, two tapered inverters and a
 * cap_cmim divider onto the quad gate node. A chain inverts three times, so the
 * chain fed by lo_n drives gate_p and the chain fed by lo_p drives gate_n, which
@@ -8,35 +10,36 @@
 * at 0.9 V (108 fF to 155 fF over the swing). The two cap_cmim parts carry 64 %
 * of the node capacitance, so a 1.5 times larger or smaller quad moves the
 * swing far less than in proportion.
+* Figures in the comments come from tests/cases/lo_buffer_bench.sp at tt.
 * Junction areas and perimeters repeat the kit formulas for as = 0 with
 * z1 = 0.34 um and z2 = 0.38 um.
-.subckt lo_buffer lo_p lo_n gate_p gate_n v_locm vdd vss
 
 * Couple lo_p into its chain
-* 152 fF, 30 times the first stage's gate, passes 88 % of the LO
+* 152 fF, eight times the first stage's input capacitance, passes 88 % of the LO
 xcin_p lo_p in_p cap_cmim w=10u l=10u
 
 * Bias the first stage at its trip point
-* 20 kOhm, 3 ns with the coupler
+* 20 kOhm, at most 3.4 ns with the coupler
 xrf_p first_p in_p vss rppd w=0.5u l=39u b=0
 
 * Square up the sine
-* gain 17 at the 0.61 V trip point, 94 uA quiescent, P/N 2:1 for equal edges
+* gain 17 at the 0.61 V trip point, 94 uA quiescent, P/N 2:1 as the PMOS carries half the current per micron
 xn1_p first_p in_p vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xp1_p first_p in_p vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xw1_p first_p vss cparasitic c=2f
 
 * Sharpen the edges
-* fanout 2.5 from the first stage, halves the first stage's 90 ps edges
+* 2.2 times the first stage, cuts its 100 ps edges to 68 ps
 xn2_p second_p first_p vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-* 18u instead of 16u raises the trip point slightly and sets 50 % duty at the gate node.
+* 17.6u instead of 16u raises the trip point slightly and sets 50 % duty at the gate node.
 * It offsets the early v_locm crossing of rising gate edges, which the quad's
 * gate capacitance causes by growing with voltage.
-xp2_p second_p first_p vdd vdd sg13_lv_pmos w=18u l=0.13u ng=8 as=4.095p ad=3.42p ps=26.14u pd=21.04u
+xp2_p second_p first_p vdd vdd sg13_lv_pmos w=17.6u l=0.13u ng=8 as=4.004p ad=3.344p ps=25.64u pd=20.64u
 xw2_p second_p vss cparasitic c=3f
 
 * Drive the divider
-* sets 34 ps fall and 39 ps rise at the gate node into 0.1 pF effective
+* 1.8 times the second stage, sets 38 ps rise and 33 ps fall at the gate node
+* through the divider's 81 fF
 xn3_p third_p second_p vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 xp3_p third_p second_p vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
 xw3_p third_p vss cparasitic c=5f
@@ -48,7 +51,7 @@ xcsh_p gate_n vss cap_cmim w=9u l=9u
 xwg_p gate_n vss cparasitic c=5f
 
 * Set the gate_n level to v_locm
-* 20 kOhm, 7.6 ns with the divider, 3 % droop over a half LO period
+* 20 kOhm, 7.6 ns with the divider, under 3 % droop in a half LO period
 xrg_p v_locm gate_n vss rppd w=0.5u l=39u b=0
 
 * Couple lo_n into its chain
@@ -64,7 +67,7 @@ xw1_n first_n vss cparasitic c=2f
 
 * Sharpen the edges
 xn2_n second_n first_n vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xp2_n second_n first_n vdd vdd sg13_lv_pmos w=18u l=0.13u ng=8 as=4.095p ad=3.42p ps=26.14u pd=21.04u
+xp2_n second_n first_n vdd vdd sg13_lv_pmos w=17.6u l=0.13u ng=8 as=4.004p ad=3.344p ps=25.64u pd=20.64u
 xw2_n second_n vss cparasitic c=3f
 
 * Drive the divider

@@ -2,10 +2,12 @@
 
 import numpy
 
+from measure.spectrum import check_record
+
 
 def window_means(time, values, start, stop, window):
     """Centres and time-weighted means of consecutive windows from start to stop."""
-    time, values = _record(time, values)
+    time, values = check_record(time, values)
     if not window > 0:
         raise ValueError(f"window {window!r} s is not positive")
 
@@ -29,7 +31,7 @@ def window_means(time, values, start, stop, window):
 
 def settling_time(time, values, start, window=20e-9, tolerance=0.01, final=None, floor=0.0):
     """Seconds after start from which every window mean stays near the final mean."""
-    time, values = _record(time, values)
+    time, values = check_record(time, values)
     if final is None:
         final = 5 * window
     if not (window > 0 and final > 0):
@@ -54,21 +56,6 @@ def settling_time(time, values, start, window=20e-9, tolerance=0.01, final=None,
     if outside.size == 0:
         return 0.0
     return float((outside[-1] + 1) * window)
-
-
-def _record(time, values):
-    time = numpy.asarray(time, dtype=numpy.float64)
-    values = numpy.asarray(values)
-    if numpy.iscomplexobj(values):
-        raise ValueError("a transient record must be real")
-    values = values.astype(numpy.float64)
-    if time.ndim != 1 or values.shape != time.shape:
-        raise ValueError(f"time {time.shape} and values {values.shape} must be flat and of equal length")
-    if time.size < 2:
-        raise ValueError("a record needs at least two points")
-    if numpy.any(numpy.diff(time) < 0):
-        raise ValueError("record time does not increase")
-    return time, values
 
 
 def _integral_at(time, values, points):

@@ -11,7 +11,7 @@ BIN_TOLERANCE = 1e-6
 
 def uniform(time, values, start, stop, points):
     """Resample a variable-step record onto points uniform samples over [start, stop)."""
-    time, values = _record(time, values)
+    time, values = check_record(time, values)
     if not stop > start:
         raise ValueError(f"window stop {stop:.6g} s is not after its start {start:.6g} s")
     points = int(points)
@@ -27,6 +27,8 @@ def uniform(time, values, start, stop, points):
         )
 
     # Interpolate linearly, endpoint excluded
+    # Interpolation attenuates a line by a fraction that grows with the square of its phase
+    # advance per record step, and lines above the resample's Nyquist frequency fold back.
     samples = start + (stop - start) * numpy.arange(points) / points
     return samples, numpy.interp(samples, time, values)
 
@@ -74,7 +76,8 @@ def default_points(window, highest):
     return 1 << max(1, math.ceil(math.log2(needed)))
 
 
-def _record(time, values):
+def check_record(time, values):
+    """Time and values as flat float arrays, time not decreasing."""
     time = numpy.asarray(time, dtype=numpy.float64)
     values = numpy.asarray(values)
     if numpy.iscomplexobj(values):

@@ -122,7 +122,7 @@ def test_known_answers_of_the_rc_filter(raw_files, filetype):
     assert numpy.all(numpy.diff(time) > 0)
     error = numpy.max(numpy.abs(transient["v(out)"] - step_response(time)))
     print(f"{filetype}: largest transient error {error:.2e} V")
-    assert error < 2e-3
+    assert error < 5e-4
 
 
 def test_names_are_case_insensitive_in_both_forms(raw_files):

@@ -4,7 +4,7 @@ import math
 import os
 import sys
 
-sys.path.insert(0, os.getcwd())
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 from measure import figures, raw, spectrum  # noqa: E402
 
 # Coherent window: 50 ns holds whole periods of every 20 MHz multiple
@@ -13,11 +13,23 @@ IF_FREQUENCY = 20e6
 LO_DRIVE = 0.4472
 
 
+def run_file(name):
+    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
 def read(name):
     """Read the last plot a bench wrote into its run folder."""
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
-    print(f"reading {path}", file=sys.stderr)
-    return raw.read_last_plot(path)
+    print(f"reading {run_file(name)}", file=sys.stderr)
+    return raw.read_last_plot(run_file(name))
+
+
+def read_all(name, count):
+    """Read every plot of a swept bench, and insist on the count."""
+    print(f"reading {run_file(name)}", file=sys.stderr)
+    plots = raw.read_raw(run_file(name))
+    if len(plots) != count:
+        raise SystemExit(f"{name} holds {len(plots)} plots, {count} expected")
+    return plots
 
 
 def differential(plot, positive="if_p", negative="if_n"):

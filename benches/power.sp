@@ -1,0 +1,31 @@
+power: supply power with the LO running
+
+* Take the levels above the leaf cells
+.include cells/core.spice
+.include cells/mixer.spice
+
+* Mixer with its baseband filter load
+xdut rf_p rf_n lo_p lo_n if_p if_n ibias vdd 0 mixer
+vdd vdd 0 {vdd}
+ibias vdd ibias 50u
+rload if_p if_n 10k
+cload if_p if_n 1p
+
+* LO at 2.40 GHz, 0 dBm available from 100 ohm
+vlo_p lo_source_p 0 sin(0 0.4472 2.4g)
+vlo_n lo_source_n 0 sin(0 -0.4472 2.4g)
+rlo_p lo_source_p lo_p 50
+rlo_n lo_source_n lo_n 50
+
+* RF terminated, no signal
+rrf_p rf_p 0 50
+rrf_n rf_n 0 50
+
+.option method=gear reltol=1e-4
+.control
+set filetype=binary
+save v(vdd) i(vdd)
+tran 5p 110n 0 5p
+write power.raw v(vdd) i(vdd)
+.endc
+.end
