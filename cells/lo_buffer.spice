@@ -6,16 +6,23 @@
 * cap_cmim divider onto the quad gate node. A chain inverts three times, so the
 * chain fed by lo_n drives gate_p and the chain fed by lo_p drives gate_n, which
 * keeps gate_p in phase with lo_p.
+
 * The divider assumes 131 fF of quad gate per node, two sg13_lv_nmos 60u/0.13u
-* at 0.9 V (108 fF to 155 fF over the swing). The two cap_cmim parts carry 64 %
-* of the node capacitance, so a 1.5 times larger or smaller quad moves the
-* swing far less than in proportion.
-* Figures in the comments come from tests/cases/lo_buffer_bench.sp at tt.
+* with the gate at 0.9 V, from a 2.4 GHz small-signal run (108 fF at 0.7 V,
+* 155 fF at 1.1 V). The two cap_cmim parts carry 64 % of the node capacitance.
+* With the quad made 1.5 times larger or smaller the tt swing is 0.170 V or
+* 0.225 V peak.
+
+* Edge, swing and duty figures below come from tests/cases/lo_buffer_bench.sp
+* at tt, the larger and smaller quad from copies of it with three devices per
+* node or 40u devices, and the first-stage gain (gm over gds) from the block's
+* DC operating point with the bench's load.
 * Junction areas and perimeters repeat the kit formulas for as = 0 with
-* z1 = 0.34 um and z2 = 0.38 um.
+* z1 = 0.34 um and z2 = 0.38 um. The cparasitic instances are estimated wire
+* loads.
 
 * Couple lo_p into its chain
-* 152 fF, eight times the first stage's input capacitance, passes 88 % of the LO
+* 152 fF, eight times the first stage's input capacitance, passes 89 % of the LO
 xcin_p lo_p in_p cap_cmim w=10u l=10u
 
 * Bias the first stage at its trip point
@@ -23,13 +30,14 @@ xcin_p lo_p in_p cap_cmim w=10u l=10u
 xrf_p first_p in_p vss rppd w=0.5u l=39u b=0
 
 * Square up the sine
-* gain 17 at the 0.61 V trip point, 94 uA quiescent, P/N 2:1 as the PMOS carries half the current per micron
+* gain 17 at the 0.61 V trip point with 94 uA quiescent
+* P/N 2:1 as the PMOS carries half the current per micron
 xn1_p first_p in_p vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xp1_p first_p in_p vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xw1_p first_p vss cparasitic c=2f
 
 * Sharpen the edges
-* 2.2 times the first stage, cuts its 100 ps edges to 68 ps
+* 2.1 times the first stage, cuts its 99 ps edges to 69 ps
 xn2_p second_p first_p vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 * 17.6u instead of 16u raises the trip point slightly and sets 50 % duty at the gate node.
 * It offsets the early v_locm crossing of rising gate edges, which the quad's
@@ -38,7 +46,7 @@ xp2_p second_p first_p vdd vdd sg13_lv_pmos w=17.6u l=0.13u ng=8 as=4.004p ad=3.
 xw2_p second_p vss cparasitic c=3f
 
 * Drive the divider
-* 1.8 times the second stage, sets 38 ps rise and 33 ps fall at the gate node
+* 1.9 times the second stage, sets 38 ps rise and 33 ps fall at the gate node
 * through the divider's 81 fF
 xn3_p third_p second_p vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 xp3_p third_p second_p vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
@@ -51,7 +59,7 @@ xcsh_p gate_n vss cap_cmim w=9u l=9u
 xwg_p gate_n vss cparasitic c=5f
 
 * Set the gate_n level to v_locm
-* 20 kOhm, 7.6 ns with the divider, under 3 % droop in a half LO period
+* 20 kOhm, about 8 ns with the divider, under 3 % droop in a half LO period
 xrg_p v_locm gate_n vss rppd w=0.5u l=39u b=0
 
 * Couple lo_n into its chain

@@ -5,7 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
-from measure import figures, raw, spectrum  # noqa: E402
+from measure import figures, raw, settling, spectrum  # noqa: E402
 
 # Coherent window: 50 ns holds whole periods of every 20 MHz multiple
 WINDOW = 50e-9
@@ -42,9 +42,11 @@ def line(plot, values, start, frequency, window=WINDOW):
 
 
 def mean(plot, values, start, window=WINDOW):
-    """Mean over a coherent window."""
-    frequencies, amplitudes = spectrum.spectrum(plot["time"], values, start, window)
-    return float(amplitudes[0])
+    """Signed mean over a coherent window."""
+    centres, means = settling.window_means(plot["time"], values, start, start + window, window)
+    if len(means) != 1:
+        raise SystemExit(f"expected one window mean, got {len(means)}")
+    return float(means[0])
 
 
 def open_circuit(power_dbm):
