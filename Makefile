@@ -13,3 +13,32 @@ sizing:
 # Build the tables when a target needs them and they are missing or stale
 $(SIZING_TABLES) &: sizing/gmid.py
 	python3 sizing/gmid.py
+
+# Benches run at the typical corner by make sim
+BENCHES := convert gain iip3 p1db power loopgain startup feedthrough invariants resistive noise
+
+# Configurations that make test signs off, every one in signoff/ but the limits
+CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: sim test measure-test signoff
+
+# Run every bench at the typical corner and print its figures
+sim:
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench"; \
+	  signoff sim signoff/mixer.toml $$bench --corner tt || exit 1; \
+	done
+
+# Test the measurement package
+measure-test:
+	python3 -m pytest -q tests
+
+# Sign off every configuration
+signoff:
+	@for configuration in $(CONFIGURATIONS); do \
+	  echo "== signoff run $$configuration"; \
+	  signoff run $$configuration || exit 1; \
+	done
+
+# Everything CI runs
+test: measure-test signoff

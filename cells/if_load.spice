@@ -4,15 +4,18 @@
 * opposite node through a resistive divider, k = RB/(RB + RC).
 .subckt if_load x y v_inj vdd vss
 
-* Load resistors, 0.41 kohm for VRL 0.24 V at the current that RL carries
-xload_x vdd x vss rppd w=4u l=6u b=0
-xload_y vdd y vss rppd w=4u l=6u b=0
+* Load resistors, 0.44 kohm for VRL 0.23 V at the 0.53 mA they carry, which is
+* the core current less the injection plus one gate network's current
+xload_x vdd x vss rppd w=4u l=6.5u b=0
+xload_y vdd y vss rppd w=4u l=6.5u b=0
 
-* Injectors, 0.19 mA each at gm/ID 13, L 0.5 um for an Early voltage that keeps the replica error small
-xinject_x x gate_x vdd vdd sg13_lv_pmos w=160u l=0.5u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
-xinject_y y gate_y vdd vdd sg13_lv_pmos w=160u l=0.5u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
+* Injectors, 0.24 mA each (a third of the core current) at gm/ID 14, L 0.5 um
+* for gm/gds 37, so the replica at VSD = VSG stays close
+xinject_x x gate_x vdd vdd sg13_lv_pmos w=225u l=0.5u ng=45 as=43.5p ad=43.5p ps=247.4u pd=247.4u
+xinject_y y gate_y vdd vdd sg13_lv_pmos w=225u l=0.5u ng=45 as=43.5p ad=43.5p ps=247.4u pd=247.4u
 
-* Gate networks, RB 1.35 kohm and RC 7.6 kohm give k 0.15 with 23 uA each
+* Gate networks, RB 1.35 kohm and RC 7.6 kohm give k 0.15 with 30 uA each and
+* load each node with 9 kohm only
 xrb_x v_inj gate_x vss rppd w=1u l=4.9u b=0
 xrc_x gate_x y vss rppd w=1u l=29u b=0
 xrb_y v_inj gate_y vss rppd w=1u l=4.9u b=0
@@ -22,7 +25,8 @@ xrc_y gate_y x vss rppd w=1u l=29u b=0
 xclamp_x x x y vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xclamp_y y y x vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* IF pole capacitor, 0.43 pF across x-y puts the pole near 400 MHz
+* IF pole capacitor, 0.43 pF across the 1 kohm differential load puts the pole
+* near 360 MHz
 xpole x y cap_cmim w=17u l=17u
 
 * Wire loads, estimated

@@ -12,10 +12,11 @@ xcouple_n rf_n gate_n cap_cmim w=26u l=26u
 xfeed_p gate_p vb_rf vss rppd w=0.5u l=9.3u b=0
 xfeed_n gate_n vb_rf vss rppd w=0.5u l=9.3u b=0
 
-* Transconductors, 0.75 mA each at gm/ID 7 (VOV 0.26 V), 18 unit fingers against the 1 finger reference
-* in bias, since the lower VDS here costs 15% of the current
-xgm_p d_p gate_p vss vss sg13_lv_nmos w=18u l=0.13u ng=18 as=3.72p ad=3.42p ps=27.44u pd=24.84u
-xgm_n d_n gate_n vss vss sg13_lv_nmos w=18u l=0.13u ng=18 as=3.72p ad=3.42p ps=27.44u pd=24.84u
+* Transconductors, 0.75 mA each at gm/ID 8.6 (gm 6.4 mS, VDSAT 0.22 V), 24 unit
+* fingers against the one-finger reference that carries 37.5 uA in bias; the
+* lower VDS here takes back the rest of the ratio
+xgm_p d_p gate_p vss vss sg13_lv_nmos w=24u l=0.13u ng=24 as=4.86p ad=4.56p ps=35.72u pd=33.12u
+xgm_n d_n gate_n vss vss sg13_lv_nmos w=24u l=0.13u ng=24 as=4.86p ad=4.56p ps=35.72u pd=33.12u
 
 * Wire loads, estimated
 xwire_gp gate_p vss cparasitic c=10f
