@@ -83,6 +83,27 @@ def points():
     return rows
 
 
+# Devices as drawn in cells/, with the currents of the tt operating point
+DESIGN = [
+    ("transconductor", NMOS, 0.13, 0.3, 0.745e-3, 24.0),
+    ("quad switch, full", NMOS, 0.13, 0.3, 0.75e-3, 60.0),
+    ("quad switch, half", NMOS, 0.13, 0.3, 0.375e-3, 60.0),
+    ("injector", PMOS, 0.5, 0.3, 0.242e-3, 225.0),
+    ("source follower", NMOS, 0.13, 0.6, 0.425e-3, 27.0),
+    ("follower sink", NMOS, 0.13, 0.3, 0.425e-3, 60.0),
+    ("Widlar reference", NMOS, 1.0, 0.6, 50e-6, 2.0),
+]
+
+
+def design_points():
+    """Read the drawn devices back from the tables at their current density"""
+    rows = []
+    for label, device, length, vds, current, width in DESIGN:
+        values = lookup.point_for_density(device, length, current / width, vds)
+        rows.append(row(label, device, length, vds, current, width, values))
+    return rows
+
+
 def format_table(rows):
     """Align the headings over the formatted fields"""
     cells = [[fmt.format(field) for fmt, field in zip(FORMATS, fields)] for fields in rows]
@@ -112,6 +133,16 @@ def main():
     print("VDS is the table read, |VDS| for the PMOS. W holds for 2 um fingers. ft leaves out "
           "the fixed gate fringe per instance (0.8 fF NMOS, 0.4 fF PMOS).")
     print(f"report: {len(rows)} points done")
+
+    # Compare the drawn devices
+    print("report: reading the drawn devices back at their current density")
+    drawn = design_points()
+    print()
+    print(format_table(drawn))
+    print()
+    print("The transconductor is drawn with 1 um fingers and the follower with 3 um fingers, "
+          "so their rows are approximate.")
+    print(f"report: {len(drawn)} drawn devices done")
 
 
 if __name__ == "__main__":
