@@ -26,7 +26,9 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 sim:
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench"; \
+	  start=$$(date +%s); \
 	  signoff sim signoff/mixer.toml $$bench --corner tt || exit 1; \
+	  echo "$$bench took $$(( $$(date +%s) - start )) s at tt"; \
 	done
 
 # Test the measurement package

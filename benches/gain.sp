@@ -26,8 +26,8 @@ rrf_n rf_source_n rf_n 50
 .option method=gear reltol=1e-4
 .control
 set filetype=binary
-save v(if_p) v(if_n) v(xdut.x) v(xdut.y) v(xdut.v_inj) v(xdut.v_locm) v(xdut.vb_rf) v(vdd)
+save v(if_p) v(if_n) v(xdut.x) v(xdut.y) v(xdut.v_inj) v(xdut.v_locm) v(xdut.vb_rf) v(vdd) v(ibias) v(xdut.gate_p)
 tran 5p 110n 0 5p
-write gain.raw v(if_p) v(if_n) v(xdut.x) v(xdut.y) v(xdut.v_inj) v(xdut.v_locm) v(xdut.vb_rf) v(vdd)
+write gain.raw v(if_p) v(if_n) v(xdut.x) v(xdut.y) v(xdut.v_inj) v(xdut.v_locm) v(xdut.vb_rf) v(vdd) v(ibias) v(xdut.gate_p)
 .endc
 .end

@@ -5,9 +5,9 @@
 
 .subckt if_load_resistive x y vdd vss
 
-* Load resistors, 0.32 kohm for the product's IF DC level at the full node current
-xload_x vdd x vss rppd w=4u l=4.67u b=0
-xload_y vdd y vss rppd w=4u l=4.67u b=0
+* Load resistors, 0.31 kohm for the product's IF DC level at the full node current
+xload_x vdd x vss rppd w=4u l=4.5u b=0
+xload_y vdd y vss rppd w=4u l=4.5u b=0
 
 * IF pole capacitor, as in the product
 xpole x y cap_cmim w=17u l=17u

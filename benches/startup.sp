@@ -29,7 +29,7 @@ set filetype=binary
 save v(if_p) v(if_n) i(vdd) v(xdut.vb_rf) v(xdut.v_inj) v(xdut.v_locm)
 
 * Keep the step coarse on the ramp; the LO's own error control sets it after
-tran 1n 11.6u 0 1n
+tran 1n 11.2u 0 1n
 write startup.raw v(if_p) v(if_n) i(vdd) v(xdut.vb_rf) v(xdut.v_inj) v(xdut.v_locm)
 .endc
 .end

@@ -93,7 +93,8 @@ below held for the plan and changed it. No limit was eased.
        corner covers) the first circuit gave 4.5 dB.
      - Fails gain at a crossing.
      - The core current became a Widlar copy of ibias that falls as the rppd
-       rises and grows with temperature, and RL was raised for margin.
+       rises and grows with temperature, and the injection was raised to a
+       third of the core current, so RL could grow at the same VRL.
      - The gain row of signoff/crossings.toml at the crossings that the
        specification's ranges allow.
    * - C2

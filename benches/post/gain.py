@@ -27,3 +27,10 @@ common.report("v_locm", common.mean(plot, plot["xdut.v_locm"], start))
 common.report("vb_rf", common.mean(plot, plot["xdut.vb_rf"], start))
 common.report("if_p_dc", common.mean(plot, plot["if_p"], start))
 common.report("if_n_dc", common.mean(plot, plot["if_n"], start))
+
+# LO swing at the quad gates and the reference pin
+time = plot["time"]
+window = (time >= start) & (time < start + common.WINDOW)
+gate = plot["xdut.gate_p"][window]
+common.report("lo_gate_peak", (gate.max() - gate.min()) / 2)
+common.report("ibias_pin", common.mean(plot, plot["ibias"], start))

@@ -1,0 +1,128 @@
+# orrinjectmixer
+
+orrinjectmixer is a double-balanced active receive mixer for a 2.4 GHz CW and FMCW radar chip on IHP SG13G2, built from 1.2 V LV MOS devices, rppd resistors and cap_cmim capacitors. It converts the 2.4 GHz RF input to a differential IF for the baseband filter. Its IF load uses dynamic current injection: a cross-coupled PMOS pair, limited by diode-connected NMOS devices, supplies a third of the current that the quad draws, so the load resistor can be large at a small DC drop.
+
+```
+            vdd ─────────────┬──────────────┬───────────────┐
+                          if_load         if_load          │
+   lo_p/lo_n              RL ∥ injector  RL ∥ injector  if_buffer ──► if_p / if_n
+   ──► lo_buffer ──► quad gates          x ─┤├─ y ──────►  (NMOS followers into
+   (AC in, self-biased     │               limiters          10 kΩ ∥ 1 pF)
+    inverters, cap_cmim    │ quad (4 NMOS)
+    divider to v_locm)     │
+   rf_p/rf_n ──cap_cmim──► rf_gm (pseudo-differential common source)
+   ibias ──► bias: Widlar core current, vb_rf, v_inj replica, v_locm replica, vb_sf
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/mixer.toml` (the crossing rows from `signoff run signoff/crossings.toml`) on the schematic netlists, with junction areas and estimated wire loads. No layout exists yet, so no figure is extracted. The typical corner is tt, 1.2 V, 27 °C. The worst corner is the worst of tt, ss_cold (1.14 V, −20 °C, wcs), ss_hot (1.14 V, 85 °C, wcs) and ff_cold (1.26 V, −20 °C, bcs).
+
+| row | limit | tt | worst | where |
+|---|---|---|---|---|
+| converts_tt, converts: IF line over every other line, 1 to 200 MHz | ≥ 40 dB | 66.6 dB | 66.6 dB | tt |
+| gain: conversion gain at −30 dBm | ≥ 6 dB | 8.90 dB | 8.59 dB | ss_cold |
+| iip3: two tones at 2.44 and 2.46 GHz | ≥ −4 dBm | +1.67 dBm | +0.36 dBm | ss_hot |
+| p1db: input 1-dB compression | ≥ −14 dBm | above −10 dBm | −10.15 dBm | ss_hot |
+| power: supply power, LO buffer included | ≤ 12 mW | 5.35 mW | (tt only) | |
+| loop_gain: differential loop gain of the injection pair | < 0.8 | 0.153 | 0.164 | ff_cold |
+| settle: bias settled after a 10 µs supply ramp | ≤ 1 µs | 0.04 µs | 0.04 µs | every corner |
+| lo_feedthrough: LO line at the IF, worst of 20 seeds | ≤ −40 dBc | −57.3 dBc | (tt only) | seed 3 |
+| saturation: least VDS − VDSAT at −14 dBm | ≥ 0 mV | 88 mV | 9 mV | ss_hot |
+| no_latch: IF DC shift 100 ns after a −14 dBm burst | ≤ 5 mV | 0.000 mV | 0.000 mV | every corner |
+| model_gain: Verilog-A model against the transistors | ≤ 0.5 dB | not built | | |
+| injection_advantage (stretch): gain over a resistive load | ≥ 6 dB | 4.03 dB, unmet | (tt only) | |
+| noise_figure (stretch): DSB NF, a .noise estimate | ≤ 15 dB | 13.3 dB | (tt only) | |
+| gain_crossings: gain at the crossings | ≥ 6 dB | | 7.27 dB | ss, 85 °C, 1.14 V, bcs |
+| saturation_crossings: margin at the crossings | ≥ 0 mV | | 13 mV | ss, 85 °C, 1.14 V, bcs |
+
+The p1db sweep ends at −10 dBm, as the specification's 1 dB steps from −18 dBm ask. Where no step reaches 1 dB of compression, the bench prints −10 dBm, which understates the mixer. The iip3 figure is the worse of the two third-order products. Both products share their bins with even-order products (the tones' 20 MHz difference, and 2·f1 − 2·LO at 80 MHz), whose leak has a slope of 2, so the measured slope between −31 and −25 dBm is 2.3 to 2.7 and the intercept is pessimistic. The noise figure is an estimate, because ngspice has no periodic noise analysis. The quad is frozen once switched and once at its crossing, noise made after the quad is read at the 20 MHz output, and noise made ahead of it is read at 2.42 GHz at the transconductor drains.
+
+The injection_advantage row is a stretch row and is unmet. A resistive load of the same current and sizes, with RL chosen for the same IF DC level, gives 4.87 dB, so the injection load gains 4.03 dB. The plan expected the row to stay unmet. Reaching 6 dB needs the transconductors near gm/ID 4.4, whose VDSAT does not fit the 1.14 V stack.
+
+## Ports
+
+| port | direction | level | notes |
+|---|---|---|---|
+| rf_p, rf_n | in | AC-coupled inside | from a 100 Ω differential source |
+| lo_p, lo_n | in | AC-coupled inside | 2.40 GHz, 0 dBm available from 100 Ω differential |
+| if_p, if_n | out | DC 0.37 V at tt | into 10 kΩ ∥ 1 pF differential |
+| ibias | in | 50 µA sunk to vss | 0.64 V at the pin at tt |
+| vdd, vss | supply | 1.14 to 1.26 V | −20 to 85 °C |
+
+## Getting started
+
+You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command, which is installed on the project's machines. Only a run that ends SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows listed in signoff/pending.
+
+On a fresh machine, run:
+
+```
+make sim      # every bench at tt, printing its figures and its time
+make test     # the measurement tests, then signoff run on every configuration in signoff/
+```
+
+`make sizing` sweeps the gm/ID tables from the kit's models and prints the first-cut points and the drawn devices read back from the tables. `bash .ci/run` installs the Python packages and runs `make test`, as CI does.
+
+## Design
+
+| block | file | contents |
+|---|---|---|
+| rf_gm | cells/rf_gm.spice | two NMOS common-source transconductors, 24 × 1 µm at L 0.13 µm, 1.0 pF cap_cmim couplers, 5 kΩ rppd gate feeds |
+| quad | cells/quad.spice | four NMOS switches, 60 µm at L 0.13 µm |
+| if_load | cells/if_load.spice | 0.44 kΩ rppd loads, 225/0.5 µm PMOS injectors, RB 1.35 kΩ and RC 7.6 kΩ gate networks (k = 0.15), anti-parallel NMOS limiters, 0.43 pF cap_cmim across x-y |
+| lo_buffer | cells/lo_buffer.spice | per phase a cap_cmim coupler, a self-biased inverter, two tapered inverters and a cap_cmim divider onto the quad gates, biased from v_locm |
+| bias | cells/bias.spice | Widlar copy of ibias for the core current, vb_rf reference, v_inj replica with its sink, v_locm replica, vb_sf replica |
+| if_buffer | cells/if_buffer.spice | NMOS source followers with NMOS sinks |
+| core | cells/core.spice | rf_gm, quad and if_load, the cell that will be drawn |
+| mixer | cells/mixer.spice | the top level |
+
+Each device is sized from the gm/ID tables in sizing/tables/, which sizing/gmid.py sweeps from the kit's models. The table below sets the first-cut targets of the plan against where the circuit landed at tt, from the gain, loopgain, power and noise benches of `signoff run signoff/mixer.toml` and from `make sizing`.
+
+| quantity | first-cut target | landed at tt |
+|---|---|---|
+| transconductor current | 0.75 mA | 0.745 mA |
+| transconductor gm/ID, gm | 6, 4.5 mS | 8.6, 6.4 mS |
+| injected share α | 0.25 | 0.33 (0.242 mA) |
+| injector gm/ID | 15 | 13.8 |
+| VRL | 0.24 V | 0.247 V |
+| loop gain L | 0.15 | 0.153 |
+| node gain Gnode | 2.6 to 2.8 | 3.61 |
+| LO peak at the quad gates | 0.20 V | 0.21 V |
+| supply power | 6.0 mW | 5.35 mW |
+| DSB noise figure estimate | 13 dB | 13.3 dB |
+
+Gnode is above the plan's aim because the crossings at 85 °C with bcs resistors set the floor of the gain window (C1 in doc/design_review.rst). Gnode spans 2.97 (ss, −20 °C, bcs) to 4.16 (ff, −20 °C, 1.26 V, wcs), and the saturation margin stays positive at every corner and crossing. VRL stays between 0.224 V and 0.263 V at every corner and crossing, within the plan's ±40 mV, so v_inj needs no servo. The injected share falls to 0.17 at ss_cold, where the gate networks take more of the replica sink's current, and the IF DC level still holds.
+
+The weakest margin is the conducting quad device at ss_hot (9 mV at −14 dBm). The v_locm replica's level is an rppd, so v_locm follows the resistor corner while the stack's need does not.
+
+## Benches
+
+Each bench is a plain ngspice deck in benches/ that instantiates `mixer` with real source impedances (50 Ω per side) and the 10 kΩ ∥ 1 pF load, and each post script in benches/post/ measures the raw file with the measure package. The transient step is limited to 5 ps, and every window is 50 ns of whole periods. The times are wall-clock times of `make sim` at tt on one ngspice thread a run.
+
+| bench | rows | stimulus | time at tt |
+|---|---|---|---|
+| convert | converts_tt, converts | −30 dBm at 2.42 GHz | 24 s |
+| gain | gain | −30 dBm at 2.42 GHz | 22 s |
+| iip3 | iip3 | two tones, −25 dBm each, and −31 dBm for the slope | 41 s |
+| p1db | p1db | −30 dBm, then −18 to −10 dBm in 1 dB steps | 203 s |
+| power | power | LO only | 22 s |
+| loopgain | loop_gain | .ac with both injector gates broken by a choke and driven in antiphase | 1 s |
+| startup | settle | 10 µs ramp of vdd and ibias, LO started at the ramp's end | 248 s |
+| feedthrough | lo_feedthrough | LO only, 20 mismatch seeds | 68 s (20 seeds, in parallel) |
+| invariants | saturation, no_latch | −14 dBm burst from 100 to 300 ns | 82 s |
+| resistive | injection_advantage | the product and the resistive-load version side by side | 38 s |
+| noise | noise_figure | .noise with the quad frozen in two states | 2 s |
+
+The loopgain bench is a command (benches/loopgain.py). It copies the if_load netlist, breaks every injector gate behind a 1 GH choke that holds the DC point, drives the broken gates through 1 F in antiphase, and reads the differential return at 1 kHz. The resistive bench's comparison netlist, benches/resistive_load.spice, is used by that bench alone.
+
+The LO buffer has a standalone bench of its own, tests/cases/lo_buffer_bench.sp, with the quad's gate load as kit devices. Run it with `ngspice -b lo_buffer_bench.sp` in tests/cases/ beside a .spiceinit that loads the kit's OSDI models.
+
+The measurement package, measure/, reads ngspice raw files (binary and ASCII) and computes lines, gain, IIP3, P1dB and settling from coherent windows. Its tests in tests/ use synthetic signals with known answers and raw files that ngspice writes at test time.
+
+## Planted fault
+
+signoff/mixer.toml plants one circuit fault, tests/faults/straight_quad_pair.patch. It draws the second switch pair's gates straight instead of crossed, which cancels the RF difference at the IF, and the gain row must fail.
+
+## Open items
+
+signoff/pending lists what is not met or not built: the Verilog-A model and its row, the drawn core with its extracted rows, the datasheet, the quadrature version, and the layout and model faults. doc/design_review.rst keeps the review's findings and the test that covers each. doc/failures.md keeps each design failure met on the way.
