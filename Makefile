@@ -20,7 +20,7 @@ BENCHES := convert gain iip3 p1db power loopgain startup feedthrough invariants 
 # Configurations that make test signs off, every one in signoff/ but the limits
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test measure-test signoff
+.PHONY: sim test tables measure-test signoff
 
 # Run every bench at the typical corner and print its figures
 sim:
@@ -30,6 +30,11 @@ sim:
 	  signoff sim signoff/mixer.toml $$bench --corner tt || exit 1; \
 	  echo "$$bench took $$(( $$(date +%s) - start )) s at tt"; \
 	done
+
+# Rebuild the gm/ID tables and insist that they equal the committed ones
+tables:
+	python3 sizing/gmid.py
+	git diff --exit-code --stat sizing/tables
 
 # Test the measurement package
 measure-test:
@@ -43,4 +48,4 @@ signoff:
 	done
 
 # Everything CI runs
-test: measure-test signoff
+test: tables measure-test signoff

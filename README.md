@@ -58,7 +58,7 @@ On a fresh machine, run:
 
 ```
 make sim      # every bench at tt, printing its figures and its time
-make test     # the measurement tests, then signoff run on every configuration in signoff/
+make test     # rebuild and compare the gm/ID tables, the measurement tests, then signoff run on every configuration in signoff/
 ```
 
 `make sizing` sweeps the gm/ID tables from the kit's models and prints the first-cut points and the drawn devices read back from the tables. `bash .ci/run` installs the Python packages and runs `make test`, as CI does.
