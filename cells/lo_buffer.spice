@@ -55,7 +55,7 @@ xw3_p third_p vss cparasitic c=5f
 * Divide onto gate_n
 * 118 fF series and 123 fF shunt give 0.4 V peak to peak with 131 fF of quad gate
 xcs_p third_p gate_n cap_cmim w=8.8u l=8.8u
-xcsh_p gate_n vss cap_cmim w=9u l=9u
+xcsh_p gate_n vss cap_cmim w=10.8u l=10.8u
 xwg_p gate_n vss cparasitic c=5f
 
 * Set the gate_n level to v_locm
@@ -85,7 +85,7 @@ xw3_n third_n vss cparasitic c=5f
 
 * Divide onto gate_p
 xcs_n third_n gate_p cap_cmim w=8.8u l=8.8u
-xcsh_n gate_p vss cap_cmim w=9u l=9u
+xcsh_n gate_p vss cap_cmim w=10.8u l=10.8u
 xwg_n gate_p vss cparasitic c=5f
 
 * Set the gate_p level to v_locm

@@ -109,6 +109,6 @@ below held for the plan and changed it. No limit was eased.
        node. With the plan's RB and RC, typical gain would miss 6 dB.
      - Fails gain at typical.
      - RB and RC raised about threefold at the same k (1.35 kohm and
-       7.6 kohm, 23 uA each), RL sized for the current it really carries, and
+       7.6 kohm, 30 uA each), RL sized for the current it really carries, and
        the networks counted in Rnode and in the replica's sink.
      - The gain bench at every corner, and the loopgain bench.
