@@ -49,3 +49,13 @@ signoff:
 
 # Everything CI runs
 test: tables measure-test signoff
+
+# Drawn core that the rules target checks
+RULES_GDS := build/gds/core.gds
+
+.PHONY: rules
+
+# Measure LU.b and the wide-metal spacings on the drawn core
+rules:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set, and layout/rules.py needs KLayout's Python"; exit 1; }
+	$(PYTHON_EXE) layout/rules.py $(RULES_GDS)

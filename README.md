@@ -52,7 +52,7 @@ The injection_advantage row is a stretch row and is unmet. A resistive load of t
 
 ## Getting started
 
-You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command, which is installed on the project's machines. Only a run that ends SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows listed in signoff/pending.
+You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, Python 3 with numpy, pytest and gdstk, KLayout's Python module in the interpreter that $PYTHON_EXE names, and `signoff`, the project's sign-off command, which is installed on the project's machines. Only a run that ends SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows listed in signoff/pending.
 
 On a fresh machine, run:
 
@@ -118,6 +118,22 @@ The loopgain bench is a command (benches/loopgain.py). It copies the if_load net
 The LO buffer has a standalone bench of its own, tests/cases/lo_buffer_bench.sp, with the quad's gate load as kit devices. Run it with `ngspice -b lo_buffer_bench.sp` in tests/cases/ beside a .spiceinit that loads the kit's OSDI models.
 
 The measurement package, measure/, reads ngspice raw files (binary and ASCII) and computes lines, gain, IIP3, P1dB and settling from coherent windows. Its tests in tests/ use synthetic signals with known answers and raw files that ngspice writes at test time.
+
+## Layout rules
+
+Besides the kit's DRC deck, layout/rules.py measures two of the kit's rules on a flattened GDS file. Run it as `$PYTHON_EXE layout/rules.py FILE`, adding `--top CELL` when the file has more than one top cell. `make rules` runs it on build/gds/core.gds.
+
+| rule | space or reach | condition |
+|---|---|---|
+| LU.b | 20 µm | every part of an N+ area outside NWell, to the nearest ptap (Activ in pSD outside NWell) |
+| M1.e | 0.22 µm | beside Metal1 wider than 0.3 µm, over a parallel run above 1 µm |
+| M2.e to M5.e | 0.24 µm | beside Metal2 to Metal5 wider than 0.39 µm, over a parallel run above 1 µm |
+| M1.f to M5.f | 0.6 µm | beside Metal1 to Metal5 wider than 10 µm, over a parallel run above 10 µm |
+| TM2.bR | 5 µm | beside TopMetal2 wider than 5 µm, over a parallel run above 50 µm |
+
+The script prints the shapes checked and the violations of each rule, with the first five locations. It exits with 1 on any violation. It exits with 2 on a missing or unreadable file, on a file without a single top cell, and on a layout with no N+ area and no metal, which is never a pass.
+
+The script is stricter than the kit's deck in two places. The deck flags only an N+ shape that no grown tie touches, while every part of an N+ area is held to the reach here. The deck also misses a short space between two arms of one polygon beside a wide line, which the script flags. tests/cases/rule_cases.py draws small cases at test time, and tests/test_rules.py checks the outcome and the rule counted in each. A run of the kit's deck (run_drc.py with the latchup, metal1, metaln and topmetal2 tables) on those cases flagged the same rules except in metal1_notch and tie_far_edge_20p1um, which it passed.
 
 ## Planted fault
 
