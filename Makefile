@@ -20,7 +20,11 @@ BENCHES := convert gain iip3 p1db power loopgain startup feedthrough invariants 
 # Configurations that make test signs off, every one in signoff/ but the limits
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test tables measure-test signoff
+# Python with KLayout's module, for the kit's PCells and the picture
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
+
+.PHONY: sim test tables measure-test signoff layout
 
 # Run every bench at the typical corner and print its figures
 sim:
@@ -40,6 +44,14 @@ tables:
 measure-test:
 	python3 -m pytest -q tests
 
+# Draw the core, extract it, merge its fingers and draw its picture
+layout:
+	python3 layout/core.py
+	signoff extract signoff/core.toml core
+	@mkdir -p build/layout
+	python3 layout/merge.py build/extracted/core.spice build/layout/core_merged.spice
+	$(PYTHON_EXE) layout/picture.py build/gds/core.gds doc/core.png 600
+
 # Sign off every configuration
 signoff:
 	@for configuration in $(CONFIGURATIONS); do \
@@ -48,4 +60,4 @@ signoff:
 	done
 
 # Everything CI runs
-test: tables measure-test signoff
+test: tables measure-test layout signoff

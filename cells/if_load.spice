@@ -29,7 +29,5 @@ xclamp_y y y x vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 * near 360 MHz
 xpole x y cap_cmim w=17u l=17u
 
-* Wire loads, estimated
-xwire_x x vss cparasitic c=30f
-xwire_y y vss cparasitic c=30f
+* No estimated wire loads: the drawn core's extraction carries them
 .ends if_load

@@ -11,7 +11,5 @@ xsw_py y gate_n d_p vss sg13_lv_nmos w=60u l=0.13u ng=30 as=12p ad=11.4p ps=76u 
 xsw_ny y gate_p d_n vss sg13_lv_nmos w=60u l=0.13u ng=30 as=12p ad=11.4p ps=76u pd=71.4u
 xsw_nx x gate_n d_n vss sg13_lv_nmos w=60u l=0.13u ng=30 as=12p ad=11.4p ps=76u pd=71.4u
 
-* Wire loads, estimated for the common-centroid array
-xwire_dp d_p vss cparasitic c=20f
-xwire_dn d_n vss cparasitic c=20f
+* No estimated wire loads: the drawn core's extraction carries them
 .ends quad

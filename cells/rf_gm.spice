@@ -18,7 +18,5 @@ xfeed_n gate_n vb_rf vss rppd w=0.5u l=9.3u b=0
 xgm_p d_p gate_p vss vss sg13_lv_nmos w=24u l=0.13u ng=24 as=4.86p ad=4.56p ps=35.72u pd=33.12u
 xgm_n d_n gate_n vss vss sg13_lv_nmos w=24u l=0.13u ng=24 as=4.86p ad=4.56p ps=35.72u pd=33.12u
 
-* Wire loads, estimated
-xwire_gp gate_p vss cparasitic c=10f
-xwire_gn gate_n vss cparasitic c=10f
+* No estimated wire loads: the drawn core's extraction carries them
 .ends rf_gm
