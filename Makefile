@@ -47,7 +47,7 @@ measure-test:
 # Draw the core, extract it, merge its fingers and draw its picture
 layout:
 	python3 layout/core.py
-	signoff extract signoff/core.toml core
+	signoff extract signoff/core.toml core -D merged=
 	@mkdir -p build/layout
 	python3 layout/merge.py build/extracted/core.spice build/layout/core_merged.spice
 	$(PYTHON_EXE) layout/picture.py build/gds/core.gds doc/core.png 600
