@@ -2,6 +2,9 @@ gain: conversion gain at -30 dBm
 
 * Take the levels above the leaf cells
 .include cells/core.spice
+.include cells/bias.spice
+.include cells/lo_buffer.spice
+.include cells/if_buffer.spice
 .include cells/mixer.spice
 
 * Mixer with its baseband filter load

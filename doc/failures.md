@@ -25,3 +25,11 @@ With the core current a plain copy of ibias, gain followed the rppd value and fe
 ## Quad out of saturation when hot
 
 Raising RL from 6 um to 7 um of length gave the missing gain (6.68 dB at the hot bcs crossing) but cost headroom. The invariants bench then gave the conducting quad device −18 mV at ss_hot and the transconductors −4 mV at the hot bcs crossing. Two causes added up. VRL rose at hot with the Widlar current, and the rppd level of the v_locm replica follows the resistor corner, so v_locm sat too high with wcs resistors and too low with bcs resistors. The fix took the gain from injection instead of from VRL. The injectors now carry a third of the core current (225 um), RL is 6.5 um long, the transconductors have 24 fingers (VDSAT 0.22 V), and the v_locm replica is fed by a plain copy of ibias. A diode-connected NMOS (8/0.5 um) was tried in place of the rppd level and rejected, since it raised v_locm by about 60 mV at the slow corners and left the quad at −29 mV at ss_cold.
+
+## Bias references too small to match
+
+Ten fixed seeds at ss_hot gave the saturation margin a spread of 17.6 mV (one sigma), three seeds below zero, and the gain a spread of 0.54 dB. The transconductor reference was a single 1 um finger at L 0.13 um mirrored 24:1, so its threshold offset alone moved the core current by about 9%, and VRL with it. The reference became eight fingers of the transconductor's own finger (24:8), the v_inj sink a long-channel mirror (L 1 um), and the v_locm and vb_sf replicas twice as large. Over 20 seeds at ss_hot (signoff/mismatch.toml) the gain spread fell to 0.22 dB and the saturation margin stayed between 12 and 65 mV.
+
+## Quad margin of 9 mV at ss_hot
+
+The v_locm level was an rppd carrying a plain copy of ibias, so v_locm followed the resistor corner. With wcs resistors it sat high and left the conducting quad device 9 mV at ss_hot, and with bcs resistors it sat low and left the transconductors 13 mV at the hot bcs crossing. Feeding the level from the Widlar current made it independent of the resistor corner, but the level then rose about 40 mV from cold to hot, which left the transconductors 15 mV at the cold bcs crossing. A blend of equal shares balanced the temperature and resistor terms, but the hot wcs corner and the cold bcs crossing still needed v_locm within an 11 mV window. The LO swing at the quad gates was therefore cut from 0.21 V to 0.18 V peak at tt by a larger shunt capacitor in the divider, which costs 0.2 dB of gain and gives the quad 25 mV more. Every corner and crossing then kept at least 30 mV.
