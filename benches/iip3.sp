@@ -17,13 +17,15 @@ vlo_n lo_source_n 0 sin(0 -0.4472 2.4g)
 rlo_p lo_source_p lo_p 50
 rlo_n lo_source_n lo_n 50
 
-* Two tones, each at available power tone_dbm from 100 ohm
-.param tone_dbm=-25
+* Two tones, each at available power tone_dbm from 100 ohm, the upper one
+* switched off by high_on = 0 for the single-tone run
+.param tone_dbm=-25 high_on=1
 .param tone_half={sqrt(0.8*pow(10, tone_dbm/10))/2}
+.param high_half={high_on*tone_half}
 vlow_p rf_source_p low_p sin(0 {tone_half} 2.44g)
-vhigh_p low_p 0 sin(0 {tone_half} 2.46g)
+vhigh_p low_p 0 sin(0 {high_half} 2.46g)
 vlow_n rf_source_n low_n sin(0 {-tone_half} 2.44g)
-vhigh_n low_n 0 sin(0 {-tone_half} 2.46g)
+vhigh_n low_n 0 sin(0 {-high_half} 2.46g)
 rrf_p rf_source_p rf_p 50
 rrf_n rf_source_n rf_n 50
 
@@ -31,15 +33,30 @@ rrf_n rf_source_n rf_n 50
 .control
 set filetype=binary
 set appendwrite
-save v(if_p) v(if_n)
+save v(if_p) v(if_n) v(xdut.v_locm)
 
-* Measure at -25 dBm, then check the slope at -31 dBm
-foreach level -25 -31
+* Let the bias settle before the window
+* From the LO-off operating point v_locm settles with a time constant of
+* 18 ns at tt (a 600 ns run of these tones), and while it drifts the gain
+* moves, which spreads each tone into the neighbouring 20 MHz bins. The
+* window starts at 150 ns, after more than eight time constants.
+
+* Single tone at -30 dBm for the leak into the product bins
+alterparam tone_dbm = -30
+alterparam high_on = 0
+reset
+tran 5p 200n 0 5p
+write iip3.raw v(if_p) v(if_n) v(xdut.v_locm)
+echo "single tone at -30 dBm done"
+
+* Two tones at -30 and -25 dBm
+alterparam high_on = 1
+foreach level -30 -25
   alterparam tone_dbm = $level
   reset
-  tran 5p 110n 0 5p
-  write iip3.raw v(if_p) v(if_n)
-  echo "level $level dBm done"
+  tran 5p 200n 0 5p
+  write iip3.raw v(if_p) v(if_n) v(xdut.v_locm)
+  echo "two tones at $level dBm done"
 end
 .endc
 .end

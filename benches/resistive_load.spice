@@ -1,7 +1,9 @@
 * Resistive-load comparison mixer
 
 * The product's mixer with the injectors, gate networks and limiters taken
-* out of the IF load. Used by the resistive bench alone.
+* out of the IF load. Used by the resistive bench alone, which also makes
+* rf_gm_schematic and quad_schematic from cells/ at run time, so that the
+* comparison never uses a drawn core.
 
 .subckt if_load_resistive x y vdd vss
 
@@ -18,8 +20,8 @@ xwire_y y vss cparasitic c=30f
 .ends if_load_resistive
 
 .subckt core_resistive rf_p rf_n gate_p gate_n x y vb_rf vdd vss
-xgm rf_p rf_n d_p d_n vb_rf vss rf_gm
-xquad x y d_p d_n gate_p gate_n vss quad
+xgm rf_p rf_n d_p d_n vb_rf vss rf_gm_schematic
+xquad x y d_p d_n gate_p gate_n vss quad_schematic
 xload x y vdd vss if_load_resistive
 .ends core_resistive
 

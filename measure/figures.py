@@ -83,6 +83,15 @@ def im3_slope(input_low_dbm, im3_low_amplitude, input_high_dbm, im3_high_amplitu
     return _db(im3_high_amplitude / im3_low_amplitude) / (input_high_dbm - input_low_dbm)
 
 
+def check_im3_slope(slope, low=2.6, high=3.4):
+    """The slope itself if it lies within low to high dB per dB, else an error."""
+    if not (isinstance(slope, (int, float)) and math.isfinite(slope)):
+        raise ValueError(f"IM3 slope {slope!r} is not a finite number")
+    if not low <= slope <= high:
+        raise ValueError(f"IM3 slope {slope:.3f} dB/dB lies outside {low} to {high}, so the products are not third order")
+    return slope
+
+
 def p1db_dbm(input_dbm, gain_db, reference_gain_db):
     """Input level where gain falls 1 dB below the reference, interpolated in dB."""
     levels = numpy.asarray(input_dbm, dtype=numpy.float64)

@@ -7,6 +7,7 @@ import pytest
 
 from measure.figures import (
     available_to_open_circuit,
+    check_im3_slope,
     clean_db,
     conversion_gain_db,
     iip3_dbm,
@@ -235,3 +236,12 @@ def test_p1db_without_a_compressed_step_raises():
     print(caught.value)
     with pytest.raises(ValueError, match="increase"):
         p1db_dbm([-20.0, -20.0, -18.0], [10.0, 9.0, 8.0], 10.0)
+
+
+def test_im3_slope_check():
+    for slope in (2.6, 3.0, 3.4):
+        assert check_im3_slope(slope) == slope
+    for slope in (2.59, 3.41, 1.25, float("nan"), None, "3"):
+        with pytest.raises(ValueError) as caught:
+            check_im3_slope(slope)
+        print(caught.value)

@@ -16,16 +16,16 @@ orrinjectmixer is a double-balanced active receive mixer for a 2.4 GHz CW and FM
 
 ## Results
 
-Every figure below comes from `signoff run signoff/mixer.toml` (the crossing rows from `signoff run signoff/crossings.toml`) on the schematic netlists, with junction areas and estimated wire loads. No layout exists yet, so no figure is extracted. The typical corner is tt, 1.2 V, 27 °C. The worst corner is the worst of tt, ss_cold (1.14 V, −20 °C, wcs), ss_hot (1.14 V, 85 °C, wcs) and ff_cold (1.26 V, −20 °C, bcs).
+Every figure below comes from `signoff run signoff/mixer.toml` (the crossing rows from `signoff run signoff/crossings.toml`) on the schematic netlists, with junction areas and estimated wire loads. No layout exists yet, so no figure is extracted. The iip3, p1db and loop_gain benches changed after that run, and their tt figures come from `signoff sim signoff/mixer.toml BENCH --corner tt`. Their other corners have not been run again. The typical corner is tt, 1.2 V, 27 °C. The worst corner is the worst of tt, ss_cold (1.14 V, −20 °C, wcs), ss_hot (1.14 V, 85 °C, wcs) and ff_cold (1.26 V, −20 °C, bcs).
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
 | converts_tt, converts: IF line over every other line, 1 to 200 MHz | ≥ 40 dB | 66.6 dB | 66.6 dB | tt |
 | gain: conversion gain at −30 dBm | ≥ 6 dB | 8.90 dB | 8.59 dB | ss_cold |
-| iip3: two tones at 2.44 and 2.46 GHz | ≥ −4 dBm | +1.67 dBm | +0.36 dBm | ss_hot |
+| iip3: two tones at 2.44 and 2.46 GHz | ≥ −4 dBm | +2.28 dBm | not run | |
 | p1db: input 1-dB compression | ≥ −14 dBm | above −10 dBm | −10.15 dBm | ss_hot |
 | power: supply power, LO buffer included | ≤ 12 mW | 5.35 mW | (tt only) | |
-| loop_gain: differential loop gain of the injection pair | < 0.8 | 0.153 | 0.164 | ff_cold |
+| loop_gain: differential loop gain of the injection pair | < 0.8 | 0.210 | not run | |
 | settle: bias settled after a 10 µs supply ramp | ≤ 1 µs | 0.04 µs | 0.04 µs | every corner |
 | lo_feedthrough: LO line at the IF, worst of 20 seeds | ≤ −40 dBc | −57.3 dBc | (tt only) | seed 3 |
 | saturation: least VDS − VDSAT at −14 dBm | ≥ 0 mV | 88 mV | 9 mV | ss_hot |
@@ -36,7 +36,13 @@ Every figure below comes from `signoff run signoff/mixer.toml` (the crossing row
 | gain_crossings: gain at the crossings | ≥ 6 dB | | 7.27 dB | ss, 85 °C, 1.14 V, bcs |
 | saturation_crossings: margin at the crossings | ≥ 0 mV | | 13 mV | ss, 85 °C, 1.14 V, bcs |
 
-The p1db sweep ends at −10 dBm, as the specification's 1 dB steps from −18 dBm ask. Where no step reaches 1 dB of compression, the bench prints −10 dBm, which understates the mixer. The iip3 figure is the worse of the two third-order products. Both products share their bins with even-order products (the tones' 20 MHz difference, and 2·f1 − 2·LO at 80 MHz), whose leak has a slope of 2, so the measured slope between −31 and −25 dBm is 2.3 to 2.7 and the intercept is pessimistic. The noise figure is an estimate, because ngspice has no periodic noise analysis. The quad is frozen once switched and once at its crossing, noise made after the quad is read at the 20 MHz output, and noise made ahead of it is read at 2.42 GHz at the transconductor drains.
+The p1db sweep takes the specification's 1 dB steps from −18 dBm and goes on until the first step that is compressed by 1 dB, at most to −3 dBm. The point is interpolated between the two steps that bracket 1 dB, and a sweep that ends uncompressed fails.
+
+The iip3 figure is the worse of the two third-order products at −25 dBm per tone. The bench is symmetric, so the differential IF carries only products that are odd in both RF and LO, and no even-order product falls into the 20 or 80 MHz bins. What does reach them is the leak of each tone while the bias settles. From the LO-off operating point, v_locm settles with a time constant of 18 ns at tt, and the gain drifts with it, which spreads each tone into its neighbouring bins. The window therefore starts at 150 ns. A single tone at −30 dBm then leaks −93 dBc into the neighbouring bin, 25 dB below the products at −30 dBm per tone. The bench fails if either product stands less than 20 dB above that leak, or if either product's slope between −30 and −25 dBm lies outside 2.6 to 3.4. At tt the slopes are 3.23 and 3.13.
+
+The loop_gain figure is the largest of three states of the quad. With the LO terminated the quad sits at its crossing, and the other two hold gate_p and gate_n 0.2 V either side of v_locm, one way and then the other. At tt the crossing gives 0.153 and either switched state 0.210, because a switched quad leaves x and y a higher resistance.
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis. The quad is frozen once switched and once at its crossing, noise made after the quad is read at the 20 MHz output, and noise made ahead of it is read at 2.42 GHz at the transconductor drains.
 
 The injection_advantage row is a stretch row and is unmet. A resistive load of the same current and sizes, with RL chosen for the same IF DC level, gives 4.87 dB, so the injection load gains 4.03 dB. The plan expected the row to stay unmet. Reaching 6 dB needs the transconductors near gm/ID 4.4, whose VDSAT does not fit the 1.14 V stack.
 
@@ -85,7 +91,7 @@ Each device is sized from the gm/ID tables in sizing/tables/, which sizing/gmid.
 | injected share α | 0.25 | 0.33 (0.242 mA) |
 | injector gm/ID | 15 | 13.8 |
 | VRL | 0.24 V | 0.247 V |
-| loop gain L | 0.15 | 0.153 |
+| loop gain L, quad at the crossing | 0.15 | 0.153 |
 | node gain Gnode | 2.6 to 2.8 | 3.61 |
 | LO peak at the quad gates | 0.20 V | 0.21 V |
 | supply power | 6.0 mW | 5.35 mW |
@@ -97,23 +103,27 @@ The weakest margin is the conducting quad device at ss_hot (9 mV at −14 dBm). 
 
 ## Benches
 
-Each bench is a plain ngspice deck in benches/ that instantiates `mixer` with real source impedances (50 Ω per side) and the 10 kΩ ∥ 1 pF load, and each post script in benches/post/ measures the raw file with the measure package. The transient step is limited to 5 ps, and every window is 50 ns of whole periods. The times are wall-clock times of `make sim` at tt on one ngspice thread a run.
+Each bench instantiates `mixer` with real source impedances (50 Ω per side) and the 10 kΩ ∥ 1 pF load. Most are plain ngspice decks in benches/, and each post script in benches/post/ measures the raw file with the measure package. The loopgain, invariants, noise and resistive benches are commands in benches/ that write their decks at run time. The transient step is limited to 5 ps, and every window is 50 ns of whole periods. The times are wall-clock times of `make sim` at tt on one ngspice thread a run.
 
 | bench | rows | stimulus | time at tt |
 |---|---|---|---|
 | convert | converts_tt, converts | −30 dBm at 2.42 GHz | 24 s |
 | gain | gain | −30 dBm at 2.42 GHz | 22 s |
-| iip3 | iip3 | two tones, −25 dBm each, and −31 dBm for the slope | 41 s |
-| p1db | p1db | −30 dBm, then −18 to −10 dBm in 1 dB steps | 203 s |
+| iip3 | iip3 | one tone at −30 dBm for the leak, then two tones at −30 and −25 dBm each, windows from 150 ns | 119 s |
+| p1db | p1db | −30 dBm, then 1 dB steps from −18 dBm to the first step past 1 dB of compression, at most to −3 dBm | 265 s (11 steps) |
 | power | power | LO only | 22 s |
-| loopgain | loop_gain | .ac with both injector gates broken by a choke and driven in antiphase | 1 s |
+| loopgain | loop_gain | .ac with every injector gate broken and driven in antiphase, in three quad states | 1 s |
 | startup | settle | 10 µs ramp of vdd and ibias, LO started at the ramp's end | 248 s |
 | feedthrough | lo_feedthrough | LO only, 20 mismatch seeds | 68 s (20 seeds, in parallel) |
-| invariants | saturation, no_latch | −14 dBm burst from 100 to 300 ns | 82 s |
-| resistive | injection_advantage | the product and the resistive-load version side by side | 38 s |
+| invariants | saturation, no_latch | −14 dBm burst from 100 to 300 ns | 85 s |
+| resistive | injection_advantage | the product and the resistive-load version side by side | 40 s |
 | noise | noise_figure | .noise with the quad frozen in two states | 2 s |
 
-The loopgain bench is a command (benches/loopgain.py). It copies the if_load netlist, breaks every injector gate behind a 1 GH choke that holds the DC point, drives the broken gates through 1 F in antiphase, and reads the differential return at 1 kHz. The resistive bench's comparison netlist, benches/resistive_load.spice, is used by that bench alone.
+The loopgain, invariants and noise benches read the core from the netlist that signoff gives them and flatten it, naming each inner net by its path with `_` between levels (xgm_gate_p, xload_gate_x). They find their devices by terminal nets, so the same code serves the schematic and the extracted core, where the devices are renumbered and each finger can be an instance of its own. The injectors are the PMOS fingers from vdd to x or y, the transconductors the NMOS fingers from d_p or d_n to vss, and the switches the NMOS fingers from x or y to d_p or d_n. measure/netlist.py does the flattening and the search.
+
+The loopgain bench breaks every injector finger's gate behind a 1 GH choke that holds the DC point, drives the broken gates through 1 F in antiphase, and reads the differential return at 1 kHz. The switched states hold the quad gates through 10 Ω. The invariants bench saves VDSAT and the current of every transconductor and switch finger by the names it found, and takes the worst finger. The noise bench sorts the contributors into blocks by their terminal nets.
+
+The resistive bench compares the product with the resistive-load version on the schematic, as the specification judges that row. It copies rf_gm, quad, if_load, core and mixer from cells/ at run time under names ending in _schematic, so it never uses a core that the configuration defines. The comparison netlist, benches/resistive_load.spice, is used by that bench alone.
 
 The LO buffer has a standalone bench of its own, tests/cases/lo_buffer_bench.sp, with the quad's gate load as kit devices. Run it with `ngspice -b lo_buffer_bench.sp` in tests/cases/ beside a .spiceinit that loads the kit's OSDI models.
 
