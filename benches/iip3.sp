@@ -37,24 +37,25 @@ save v(if_p) v(if_n) v(xdut.v_locm)
 
 * Let the bias settle before the window
 * From the LO-off operating point v_locm settles with a time constant of
-* 18 ns at tt (a 600 ns run of these tones), and while it drifts the gain
-* moves, which spreads each tone into the neighbouring 20 MHz bins. The
-* window starts at 150 ns, after more than eight time constants.
+* 18 ns at tt (a 600 ns run of these tones), and vb_rf more slowly but by
+* far less (45 ns at tt). While they drift the gain moves, which spreads each
+* tone into the neighbouring 20 MHz bins. At ss_cold that leak stays above
+* -100 dBc until about 225 ns, so the window starts at 250 ns.
 
-* Single tone at -30 dBm for the leak into the product bins
-alterparam tone_dbm = -30
+* Single tone at the lower level for the leak into the product bins
+alterparam tone_dbm = -32
 alterparam high_on = 0
 reset
-tran 5p 200n 0 5p
+tran 5p 300n 0 5p
 write iip3.raw v(if_p) v(if_n) v(xdut.v_locm)
-echo "single tone at -30 dBm done"
+echo "single tone at -32 dBm done"
 
-* Two tones at -30 and -25 dBm
+* Two tones at -32 and -27 dBm
 alterparam high_on = 1
-foreach level -30 -25
+foreach level -32 -27
   alterparam tone_dbm = $level
   reset
-  tran 5p 200n 0 5p
+  tran 5p 300n 0 5p
   write iip3.raw v(if_p) v(if_n) v(xdut.v_locm)
   echo "two tones at $level dBm done"
 end

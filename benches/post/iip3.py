@@ -6,8 +6,8 @@ import common
 from measure import figures
 
 # Read the single tone, then both two-tone levels
-LOW_LEVEL, HIGH_LEVEL = -30, -25
-START = 150e-9
+LOW_LEVEL, HIGH_LEVEL = -32, -27
+START = 250e-9
 plots = common.read_all("iip3.raw", 3)
 single, low, high = plots
 

@@ -16,16 +16,16 @@ orrinjectmixer is a double-balanced active receive mixer for a 2.4 GHz CW and FM
 
 ## Results
 
-Every figure below comes from `signoff run signoff/mixer.toml` (the crossing rows from `signoff run signoff/crossings.toml`) on the schematic netlists, with junction areas and estimated wire loads. No layout exists yet, so no figure is extracted. The iip3, p1db and loop_gain benches changed after that run, and their tt figures come from `signoff sim signoff/mixer.toml BENCH --corner tt`. Their other corners have not been run again. The typical corner is tt, 1.2 V, 27 °C. The worst corner is the worst of tt, ss_cold (1.14 V, −20 °C, wcs), ss_hot (1.14 V, 85 °C, wcs) and ff_cold (1.26 V, −20 °C, bcs).
+Every figure below comes from `signoff run signoff/mixer.toml` (the crossing rows from `signoff run signoff/crossings.toml`) on the schematic netlists, with junction areas and estimated wire loads. No layout exists yet, so no figure is extracted. The iip3, p1db and loop_gain benches changed after that run, and their figures come from `signoff sim signoff/mixer.toml BENCH --corner CORNER`, at every corner for iip3 and loop_gain and at tt and ff_cold for p1db. The typical corner is tt, 1.2 V, 27 °C. The worst corner is the worst of tt, ss_cold (1.14 V, −20 °C, wcs), ss_hot (1.14 V, 85 °C, wcs) and ff_cold (1.26 V, −20 °C, bcs).
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
 | converts_tt, converts: IF line over every other line, 1 to 200 MHz | ≥ 40 dB | 66.6 dB | 66.6 dB | tt |
 | gain: conversion gain at −30 dBm | ≥ 6 dB | 8.90 dB | 8.59 dB | ss_cold |
-| iip3: two tones at 2.44 and 2.46 GHz | ≥ −4 dBm | +2.28 dBm | not run | |
-| p1db: input 1-dB compression | ≥ −14 dBm | above −10 dBm | −10.15 dBm | ss_hot |
+| iip3: two tones at 2.44 and 2.46 GHz | ≥ −4 dBm | +2.61 dBm | +0.89 dBm | ss_hot |
+| p1db: input 1-dB compression | ≥ −14 dBm | −8.88 dBm | not run | |
 | power: supply power, LO buffer included | ≤ 12 mW | 5.35 mW | (tt only) | |
-| loop_gain: differential loop gain of the injection pair | < 0.8 | 0.210 | not run | |
+| loop_gain: differential loop gain of the injection pair | < 0.8 | 0.210 | 0.213 | ff_cold |
 | settle: bias settled after a 10 µs supply ramp | ≤ 1 µs | 0.04 µs | 0.04 µs | every corner |
 | lo_feedthrough: LO line at the IF, worst of 20 seeds | ≤ −40 dBc | −57.3 dBc | (tt only) | seed 3 |
 | saturation: least VDS − VDSAT at −14 dBm | ≥ 0 mV | 88 mV | 9 mV | ss_hot |
@@ -36,9 +36,9 @@ Every figure below comes from `signoff run signoff/mixer.toml` (the crossing row
 | gain_crossings: gain at the crossings | ≥ 6 dB | | 7.27 dB | ss, 85 °C, 1.14 V, bcs |
 | saturation_crossings: margin at the crossings | ≥ 0 mV | | 13 mV | ss, 85 °C, 1.14 V, bcs |
 
-The p1db sweep takes the specification's 1 dB steps from −18 dBm and goes on until the first step that is compressed by 1 dB, at most to −3 dBm. The point is interpolated between the two steps that bracket 1 dB, and a sweep that ends uncompressed fails.
+The p1db sweep takes the specification's 1 dB steps from −18 dBm and goes on until the first step that is compressed by 1 dB, at most to −3 dBm. The point is interpolated between the two steps that bracket 1 dB, and a sweep that ends uncompressed fails. At ff_cold the point is −8.59 dBm.
 
-The iip3 figure is the worse of the two third-order products at −25 dBm per tone. The bench is symmetric, so the differential IF carries only products that are odd in both RF and LO, and no even-order product falls into the 20 or 80 MHz bins. What does reach them is the leak of each tone while the bias settles. From the LO-off operating point, v_locm settles with a time constant of 18 ns at tt, and the gain drifts with it, which spreads each tone into its neighbouring bins. The window therefore starts at 150 ns. A single tone at −30 dBm then leaks −93 dBc into the neighbouring bin, 25 dB below the products at −30 dBm per tone. The bench fails if either product stands less than 20 dB above that leak, or if either product's slope between −30 and −25 dBm lies outside 2.6 to 3.4. At tt the slopes are 3.23 and 3.13.
+The iip3 figure is the worse of the two third-order products at −27 dBm per tone. The bench is symmetric, so the differential IF carries only products that are odd in both RF and LO, and no even-order product falls into the 20 or 80 MHz bins. What does reach them is the leak of each tone while the bias settles. From the LO-off operating point, v_locm settles with a time constant of 18 ns at tt and vb_rf with 45 ns, and the gain drifts with them, which spreads each tone into its neighbouring bins. At ss_cold that leak stays above −100 dBc until about 225 ns, so the window starts at 250 ns. The bench runs a single tone at −32 dBm to measure the leak, and it fails if either product at −32 dBm per tone stands less than 20 dB above it. It also fails if either product's slope between −32 and −27 dBm lies outside 2.6 to 3.4. At tt the slopes are 2.97 and 3.10, and the products stand 30.5 dB above the leak.
 
 The loop_gain figure is the largest of three states of the quad. With the LO terminated the quad sits at its crossing, and the other two hold gate_p and gate_n 0.2 V either side of v_locm, one way and then the other. At tt the crossing gives 0.153 and either switched state 0.210, because a switched quad leaves x and y a higher resistance.
 
@@ -103,13 +103,13 @@ The weakest margin is the conducting quad device at ss_hot (9 mV at −14 dBm). 
 
 ## Benches
 
-Each bench instantiates `mixer` with real source impedances (50 Ω per side) and the 10 kΩ ∥ 1 pF load. Most are plain ngspice decks in benches/, and each post script in benches/post/ measures the raw file with the measure package. The loopgain, invariants, noise and resistive benches are commands in benches/ that write their decks at run time. The transient step is limited to 5 ps, and every window is 50 ns of whole periods. The times are wall-clock times of `make sim` at tt on one ngspice thread a run.
+Each bench instantiates `mixer` with real source impedances (50 Ω per side) and the 10 kΩ ∥ 1 pF load. Most are plain ngspice decks in benches/, and each post script in benches/post/ measures the raw file with the measure package. The loopgain, invariants, noise and resistive benches are commands in benches/ that write their decks at run time. The transient step is limited to 5 ps, and every window is 50 ns of whole periods. The times are wall-clock times of `make sim` at tt on one ngspice thread a run. Those of iip3, p1db, loopgain, invariants, resistive and noise come from `signoff sim signoff/mixer.toml BENCH --corner tt` while other simulations shared the machine.
 
 | bench | rows | stimulus | time at tt |
 |---|---|---|---|
 | convert | converts_tt, converts | −30 dBm at 2.42 GHz | 24 s |
 | gain | gain | −30 dBm at 2.42 GHz | 22 s |
-| iip3 | iip3 | one tone at −30 dBm for the leak, then two tones at −30 and −25 dBm each, windows from 150 ns | 119 s |
+| iip3 | iip3 | one tone at −32 dBm for the leak, then two tones at −32 and −27 dBm each, windows from 250 ns | 165 s |
 | p1db | p1db | −30 dBm, then 1 dB steps from −18 dBm to the first step past 1 dB of compression, at most to −3 dBm | 265 s (11 steps) |
 | power | power | LO only | 22 s |
 | loopgain | loop_gain | .ac with every injector gate broken and driven in antiphase, in three quad states | 1 s |
