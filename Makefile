@@ -59,6 +59,11 @@ signoff:
 	  signoff run $$configuration || exit 1; \
 	done
 
+# Run every bench once at the crossings, outside CI, into doc/crossings.md's table
+.PHONY: crossings
+crossings: layout
+	signoff run sweeps/crossings.toml
+
 # Everything CI runs
 test: tables measure-test layout rules signoff
 

@@ -112,3 +112,139 @@ below held for the plan and changed it. No limit was eased.
        7.6 kohm, 30 uA each), RL sized for the current it really carries, and
        the networks counted in Rnode and in the replica's sink.
      - The gain bench at every corner, and the loopgain bench.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was measured against its own rows once it had landed. The
+findings F1 to F7 came from those measurements, on the schematic, and each
+was repaired or is recorded below with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - F1
+     - Ten fixed seeds at ss_hot gave a saturation margin from -4.2 to
+       +47.8 mV (three below zero) and a gain spread of 0.54 dB. The
+       transconductor reference was one 1 um finger mirrored 24:1, and the
+       nominal margin at ss_hot was 9 mV.
+     - Fails saturation under mismatch.
+     - Reference of eight transconductor fingers (24:8), long-channel
+       v_inj sink, larger v_locm and vb_sf replicas, v_locm level fed by
+       equal shares of an ibias copy and the Widlar current, LO peak at
+       the quad gates cut to 0.18 V. At least 30 mV of nominal margin at
+       every corner and crossing.
+     - signoff/mismatch.toml: gain, its sigma and saturation over 20 seeds
+       at ss_hot, loop gain over 20 seeds at ff_cold.
+   * - F2
+     - At tt a single tone alone put a line at -70 dBc into the 20 MHz bin,
+       because v_locm still drifted across the IIP3 window, and the IM3
+       slope ran from 1.25 to 3.2 with the input level.
+     - False figure of iip3.
+     - Window from 250 ns, after the bias has settled, tones at -32 and
+       -27 dBm, a single-tone leak run, and a post script that refuses a
+       figure whose products stand less than 20 dB above the leak or whose
+       slope lies outside 2.6 to 3.4.
+     - The iip3 bench at every corner, and the slope check's tests in
+       tests/test_figures.py.
+   * - F3
+     - At tt, ss_cold and ff_cold the P1dB sweep ended at -10 dBm
+       uncompressed and printed its top.
+     - No measured p1db at three corners.
+     - 1 dB steps go on to the first step past 1 dB of compression, at most
+       to -3 dBm, and a sweep that never compresses fails.
+     - The p1db bench at every corner.
+   * - F4
+     - The loop gain was measured with the quad at its crossing only. A
+       switched quad leaves x and y a higher resistance.
+     - Loop gain understated by about a quarter.
+     - The loop is also broken with the quad held in each switched state,
+       and the row takes the largest of the three.
+     - The loopgain bench at every corner and over 20 seeds at ff_cold.
+   * - F5
+     - The planted fault's patch applied only with fuzz and an offset.
+     - Fault check fragile.
+     - Regenerated against the current cell. Once the core was drawn it
+       moved to signoff/core.toml, where LVS must fail, and the mixer got
+       a fault of its own in if_buffer.
+     - The faults check of signoff/core.toml and signoff/mixer.toml.
+   * - F6
+     - This review quoted 23 uA per gate network where the cell says
+       30 uA, which the operating point confirms.
+     - Wrong figure in a document.
+     - The C3 row now says 30 uA.
+     - None needed.
+   * - F7
+     - The RB resistors carry about 40% of the output noise, and the
+       injected share falls from about 0.33 at tt to 0.17 at ss_cold,
+       because the v_inj replica does not see the divider offset
+       k(VSG - VRL).
+     - Costs noise_figure margin (stretch) and gain spread.
+     - Not repaired. It is recorded in doc/failures.md as a known weakness.
+     - The noise bench lists each contributor.
+
+Review of the later work
+------------------------
+
+The plan's layout, model and quadrature sections were reviewed before that
+work began. L1 to L6 are its findings. L2 to L4 concern the model and the
+quadrature version, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - L1
+     - Once the core is extracted, it is flat and renumbered, so benches
+       that reached into it by hierarchical names would find nothing.
+     - Blocks loop_gain, saturation, no_latch and the noise estimate.
+     - loopgain, invariants and noise are command benches that flatten the
+       core and find their devices by terminal nets. The resistive
+       comparison copies its blocks from cells/ at run time.
+     - Every bench at tt on the extracted core, then the whole of CI.
+   * - L2
+     - A model gm from a DC sweep is the short-circuit gm, about 0.5 dB
+       above the current that reaches the quad.
+     - Blocks model_gain.
+     - The model's conversion current comes from a core run with the LO
+       buffer driving its gates.
+     - Waits for the model (signoff/pending).
+   * - L3
+     - In the quadrature version a 25% LO with doubled RL raises node gain,
+       puts a 4.8 GHz common-mode pulse on each node and lifts the gate
+       high level.
+     - Blocks the quadrature version.
+     - Node gain budgeted back into the window, pole capacitance to vss,
+       gate bias from the conducting level.
+     - Waits for the quadrature version (signoff/pending).
+   * - L4
+     - The inverter chain delays the gate crossings by 40 to 67 degrees, so
+       a model without an LO phase gets the leakage DC wrong.
+     - Blocks the model's leakage records.
+     - A fitted LO phase in the model.
+     - Waits for the model (signoff/pending).
+   * - L5
+     - Magic writes one MOS instance a finger (266 in the core), which slows
+       every bench.
+     - CI time.
+     - One gain run at ss_cold took 131 s on the finger netlist and 23 s on
+       a netlist that merges each device's fingers and keeps every
+       extracted capacitor, which the configurations now name.
+     - The bench times in the README.
+   * - L6
+     - LO lines drawn as mirror images with x and y on opposite halves add
+       their coupling to the IF differentially.
+     - Fails lo_feedthrough once extracted.
+     - The LO pair runs together and twists once under each IF trunk.
+     - lo_feedthrough over 20 seeds on the extracted core.

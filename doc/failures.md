@@ -33,3 +33,7 @@ Ten fixed seeds at ss_hot gave the saturation margin a spread of 17.6 mV (one si
 ## Quad margin of 9 mV at ss_hot
 
 The v_locm level was an rppd carrying a plain copy of ibias, so v_locm followed the resistor corner. With wcs resistors it sat high and left the conducting quad device 9 mV at ss_hot, and with bcs resistors it sat low and left the transconductors 13 mV at the hot bcs crossing. Feeding the level from the Widlar current made it independent of the resistor corner, but the level then rose about 40 mV from cold to hot, which left the transconductors 15 mV at the cold bcs crossing. A blend of equal shares balanced the temperature and resistor terms, but the hot wcs corner and the cold bcs crossing still needed v_locm within an 11 mV window. The LO swing at the quad gates was therefore cut from 0.21 V to 0.18 V peak at tt by a larger shunt capacitor in the divider, which costs 0.2 dB of gain and gives the quad 25 mV more. Every corner and crossing then kept at least 30 mV.
+
+## Known weakness: injected share and gate-network noise
+
+The injected share falls from about 0.31 at tt to 0.14 at ss_cold (injector 101 uA against 229 uA at the crossing operating point). Each injector gate sits k·(VSG − VRL) above v_inj, and the PMOS replica that sets v_inj does not see that offset, which costs more current in moderate inversion when cold. The IF DC level still holds, since RL then carries the difference, but gain spread grows. The RB resistors also carry about 40% of the output noise in the .noise estimate. Neither was repaired. A replica that copies the divider offset, or a smaller k with a larger injector, would address both and is left open.
