@@ -138,8 +138,9 @@ was repaired or is recorded below with its reason.
      - Reference of eight transconductor fingers (24:8), long-channel
        v_inj sink, larger v_locm and vb_sf replicas, v_locm level fed by
        equal shares of an ibias copy and the Widlar current, LO peak at
-       the quad gates cut to 0.18 V. At least 30 mV of nominal margin at
-       every corner and crossing.
+       the quad gates cut to 0.18 V. At least 32 mV of nominal margin at
+       every corner and crossing on the extracted core, and 10.0 to 54.0 mV
+       over 20 seeds at ss_hot with a gain sigma of 0.20 dB.
      - signoff/mismatch.toml: gain, its sigma and saturation over 20 seeds
        at ss_hot, loop gain over 20 seeds at ff_cold.
    * - F2

@@ -16,35 +16,69 @@ orrinjectmixer is a double-balanced active receive mixer for a 2.4 GHz CW and FM
 
 ## Results
 
-Every figure below comes from `signoff run signoff/mixer.toml` (the crossing rows from `signoff run signoff/crossings.toml`) on the schematic netlists, with junction areas and the estimated wire loads that rf_gm, quad and if_load carried before the core was drawn. Those three cells now leave their wire loads to the extracted core, while signoff/mixer.toml still simulates their schematics, so its rows read slightly high until the mixer configurations take the extracted core. The drawn core's own figures are in the Layout section. The typical corner is tt, 1.2 V, 27 °C. The worst corner is the worst of tt, ss_cold (1.14 V, −20 °C, wcs), ss_hot (1.14 V, 85 °C, wcs) and ff_cold (1.26 V, −20 °C, bcs).
+Every figure in this section comes from one run of `bash .ci/run` on a clean clone of commit 8b76958, with an empty HOME, which took 21 minutes 45 s on 8 cores. Each configuration in signoff/ ran whole. The core (rf_gm, quad and if_load) is drawn and extracted (capacitance only, fingers merged as the Layout section describes). The bias, lo_buffer and if_buffer blocks are schematics with junction areas and estimated wire loads, so signoff labels the mixer's rows "met on the schematic". The typical corner is tt, 1.2 V, 27 °C. The worst corner is the worst of tt, ss_cold (1.14 V, −20 °C, wcs), ss_hot (1.14 V, 85 °C, wcs) and ff_cold (1.26 V, −20 °C, bcs).
+
+| configuration | verdict |
+|---|---|
+| signoff/core.toml | SIGNOFF PASS |
+| signoff/mixer.toml | SIGNOFF OPEN, model_gain listed |
+| signoff/mismatch.toml | SIGNOFF PASS |
+| signoff/crossings.toml | SIGNOFF OPEN, iip3_crossings listed |
+
+### Mixer, extracted core (signoff/mixer.toml)
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
-| converts_tt, converts: IF line over every other line, 1 to 200 MHz | ≥ 40 dB | 66.6 dB | 66.6 dB | tt |
-| gain: conversion gain at −30 dBm | ≥ 6 dB | 8.90 dB | 8.59 dB | ss_cold |
-| iip3: two tones at 2.44 and 2.46 GHz | ≥ −4 dBm | +2.61 dBm | +0.89 dBm | ss_hot |
-| p1db: input 1-dB compression | ≥ −14 dBm | −8.88 dBm | not run | |
-| power: supply power, LO buffer included | ≤ 12 mW | 5.35 mW | (tt only) | |
-| loop_gain: differential loop gain of the injection pair | < 0.8 | 0.210 | 0.213 | ff_cold |
-| settle: bias settled after a 10 µs supply ramp | ≤ 1 µs | 0.04 µs | 0.04 µs | every corner |
-| lo_feedthrough: LO line at the IF, worst of 20 seeds | ≤ −40 dBc | −57.3 dBc | (tt only) | seed 3 |
-| saturation: least VDS − VDSAT at −14 dBm | ≥ 0 mV | 88 mV | 9 mV | ss_hot |
+| converts_tt, converts: IF line over every other line, 1 to 200 MHz | ≥ 40 dB | 75.4 dB | 73.8 dB | ss_cold |
+| gain: conversion gain at −30 dBm | ≥ 6 dB | 8.73 dB | 8.42 dB | ss_cold |
+| iip3: two tones at 2.44 and 2.46 GHz | ≥ −4 dBm | +2.59 dBm | +0.76 dBm | ss_hot |
+| p1db: input 1-dB compression | ≥ −14 dBm | −8.78 dBm | −10.12 dBm | ss_hot |
+| power: supply power, LO buffer included | ≤ 12 mW | 5.83 mW | (tt only) | |
+| loop_gain: differential loop gain of the injection pair | < 0.8 | 0.206 | 0.212 | ss_hot |
+| settle: bias settled after a 10 µs supply ramp | ≤ 1 µs | 0.02 µs | 0.02 µs | every corner |
+| lo_feedthrough: LO line at the IF, worst of 20 seeds | ≤ −40 dBc | −55.4 dBc | (tt only) | seed 16 |
+| saturation: least VDS − VDSAT at −14 dBm | ≥ 0 mV | 83.4 mV | 32.5 mV | ss_hot |
 | no_latch: IF DC shift 100 ns after a −14 dBm burst | ≤ 5 mV | 0.000 mV | 0.000 mV | every corner |
 | model_gain: Verilog-A model against the transistors | ≤ 0.5 dB | not built | | |
-| injection_advantage (stretch): gain over a resistive load | ≥ 6 dB | 4.03 dB, unmet | (tt only) | |
-| noise_figure (stretch): DSB NF, a .noise estimate | ≤ 15 dB | 13.3 dB | (tt only) | |
-| gain_crossings: gain at the crossings | ≥ 6 dB | | 7.27 dB | ss, 85 °C, 1.14 V, bcs |
-| saturation_crossings: margin at the crossings | ≥ 0 mV | | 13 mV | ss, 85 °C, 1.14 V, bcs |
+| injection_advantage (stretch): gain over a resistive load, schematic | ≥ 6 dB | 4.00 dB, unmet | (tt only) | |
+| noise_figure (stretch): DSB NF, a .noise estimate | ≤ 15 dB | 13.2 dB | (tt only) | |
 
-The p1db sweep takes the specification's 1 dB steps from −18 dBm and goes on until the first step that is compressed by 1 dB, at most to −3 dBm. The point is interpolated between the two steps that bracket 1 dB, and a sweep that ends uncompressed fails. At ff_cold the point is −8.59 dBm.
+The saturation row takes the lesser of two margins. At ss_hot the transconductors keep 81.0 mV over the LO cycle and the conducting quad device 32.5 mV, and at tt 83.4 mV and 119.3 mV.
 
-The iip3 figure is the worse of the two third-order products at −27 dBm per tone. The bench is symmetric, so the differential IF carries only products that are odd in both RF and LO, and no even-order product falls into the 20 or 80 MHz bins. What does reach them is the leak of each tone while the bias settles. From the LO-off operating point, v_locm settles with a time constant of 18 ns at tt and vb_rf with 45 ns, and the gain drifts with them, which spreads each tone into its neighbouring bins. At ss_cold that leak stays above −100 dBc until about 225 ns, so the window starts at 250 ns. The bench runs a single tone at −32 dBm to measure the leak, and it fails if either product at −32 dBm per tone stands less than 20 dB above it. It also fails if either product's slope between −32 and −27 dBm lies outside 2.6 to 3.4. At tt the slopes are 2.97 and 3.10, and the products stand 30.5 dB above the leak.
+The iip3 figure is the worse of the two third-order products at −27 dBm per tone. The bench is symmetric, so the differential IF carries only products that are odd in both RF and LO, and no even-order product falls into the 20 or 80 MHz bins. What does reach them is the leak of each tone while the bias settles, since v_locm settles with a time constant of about 18 ns and the gain drifts with it. The window therefore starts at 250 ns. The bench runs a single tone at −32 dBm to measure the leak and fails if either product at −32 dBm per tone stands less than 20 dB above it, or if either product's slope between −32 and −27 dBm lies outside 2.6 to 3.4. The slopes were 3.08 to 3.20 at the four corners, and the products stood 25.6 dB (ss_cold) to 65.6 dB (ss_hot) above the leak.
 
-The loop_gain figure is the largest of three states of the quad. With the LO terminated the quad sits at its crossing, and the other two hold gate_p and gate_n 0.2 V either side of v_locm, one way and then the other. At tt the crossing gives 0.153 and either switched state 0.210, because a switched quad leaves x and y a higher resistance.
+The p1db sweep takes the specification's 1 dB steps from −18 dBm and goes on until the first step that is compressed by 1 dB, at most to −3 dBm. The point is interpolated between the two steps that bracket 1 dB, and a sweep that ends uncompressed fails.
+
+The loop_gain figure is the largest of three states of the quad. With the LO terminated the quad sits at its crossing, and the other two hold gate_p and gate_n 0.2 V either side of v_locm, one way and then the other. At tt the crossing gives 0.151 and either switched state 0.206, because a switched quad leaves x and y a higher resistance.
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. The quad is frozen once switched and once at its crossing, noise made after the quad is read at the 20 MHz output, and noise made ahead of it is read at 2.42 GHz at the transconductor drains.
 
-The injection_advantage row is a stretch row and is unmet. A resistive load of the same current and sizes, with RL chosen for the same IF DC level, gives 4.87 dB, so the injection load gains 4.03 dB. The plan expected the row to stay unmet. Reaching 6 dB needs the transconductors near gm/ID 4.4, whose VDSAT does not fit the 1.14 V stack.
+The injection_advantage row is a stretch row and is unmet. The plan expected that. Reaching 6 dB needs the transconductors near gm/ID 4.4, whose VDSAT does not fit the 1.14 V stack.
+
+### Drawn core (signoff/core.toml)
+
+DRC found no violation in the kit's deck, LVS matched, and the extraction held 360.6 fF of wiring capacitance. The core_gain row, the conversion gain with the core extracted, gave 8.73 dB at tt, 8.42 dB at ss_cold, 8.53 dB at ss_hot and 8.74 dB at ff_cold. Its bench runs the whole mixer, and the gain deck takes bias, lo_buffer and if_buffer from cells/ as schematics, which signoff notes as kit devices in no layout. The area is 12,927 µm².
+
+### Mismatch (signoff/mismatch.toml)
+
+Twenty fixed seeds ran on the extracted core at the corners where matching costs the most. Every seed met the specification's limit.
+
+| row | limit | corner | least | greatest |
+|---|---|---|---|---|
+| gain_mismatch | ≥ 6 dB | ss_hot | 8.13 dB | 8.98 dB |
+| gain_sigma (stretch, against the first circuit's 0.54 dB) | ≤ 0.54 dB | ss_hot | 0.20 dB | |
+| saturation_mismatch | ≥ 0 mV | ss_hot | 10.0 mV | 54.0 mV |
+| loop_gain_mismatch | < 0.8 | ff_cold | 0.197 | 0.224 |
+
+### Crossings (signoff/crossings.toml)
+
+| row | limit | ss_hot_bcs | ss_cold_bcs | ff_hot_low | ff_cold_wcs |
+|---|---|---|---|---|---|
+| gain_crossings | ≥ 6 dB | 7.15 dB | 7.17 dB | 7.96 dB | 10.07 dB |
+| saturation_crossings | ≥ 0 mV | 37.6 mV | 34.5 mV | 57.2 mV | 132.7 mV |
+| iip3_crossings | ≥ −4 dBm | | | | no figure, listed |
+
+ff_hot_low is ff at 85 °C and 1.14 V with bcs resistors, and ff_cold_wcs is ff at −20 °C and 1.26 V with wcs resistors. At ff_cold_wcs the iip3 bench refuses its figure, because the low-side IM3 slope is 3.408, just outside 2.6 to 3.4. Both intercepts it computed lie above −4 dBm (+4.66 and +2.81 dBm). doc/crossings.md holds every bench at the four crossings, from `make crossings`.
 
 ## Ports
 
@@ -63,9 +97,10 @@ You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, Python 3 with numpy, py
 On a fresh machine, run:
 
 ```
-make sim      # every bench at tt, printing its figures and its time
-make layout   # draw, extract and merge the core, and draw doc/core.png
-make test     # rebuild and compare the gm/ID tables, the measurement tests, the layout, then signoff run on every configuration in signoff/
+make layout      # draw, extract and merge the core, and draw doc/core.png
+make sim         # every bench at tt, printing its figures and its time
+make test        # the gm/ID tables, the measurement and rule tests, the layout and its rules, then signoff run on every configuration in signoff/
+make crossings   # every bench once at the four crossings, outside CI
 ```
 
 `make sizing` sweeps the gm/ID tables from the kit's models and prints the first-cut points and the drawn devices read back from the tables. `bash .ci/run` installs the Python packages and runs `make test`, as CI does.
@@ -78,29 +113,27 @@ make test     # rebuild and compare the gm/ID tables, the measurement tests, the
 | quad | cells/quad.spice | four NMOS switches, 60 µm at L 0.13 µm |
 | if_load | cells/if_load.spice | 0.44 kΩ rppd loads, 225/0.5 µm PMOS injectors, RB 1.35 kΩ and RC 7.6 kΩ gate networks (k = 0.15), anti-parallel NMOS limiters, 0.43 pF cap_cmim across x-y |
 | lo_buffer | cells/lo_buffer.spice | per phase a cap_cmim coupler, a self-biased inverter, two tapered inverters and a cap_cmim divider onto the quad gates, biased from v_locm |
-| bias | cells/bias.spice | Widlar copy of ibias for the core current, vb_rf reference, v_inj replica with its sink, v_locm replica, vb_sf replica |
+| bias | cells/bias.spice | Widlar copy of ibias for the core current, a vb_rf reference of eight transconductor fingers (24:8), a v_inj replica with a long-channel sink, a v_locm replica on an rppd level, a vb_sf replica |
 | if_buffer | cells/if_buffer.spice | NMOS source followers with NMOS sinks |
-| core | cells/core.spice | rf_gm, quad and if_load, the cell that will be drawn |
+| core | cells/core.spice | rf_gm, quad and if_load, the drawn cell |
 | mixer | cells/mixer.spice | the top level |
 
-Each device is sized from the gm/ID tables in sizing/tables/, which sizing/gmid.py sweeps from the kit's models. The table below sets the first-cut targets of the plan against where the circuit landed at tt, from the gain, loopgain, power and noise benches of `signoff run signoff/mixer.toml` and from `make sizing`.
+Each device is sized from the gm/ID tables in sizing/tables/, which sizing/gmid.py sweeps from the kit's models. The table below sets the first-cut targets of the plan against where the circuit landed at tt in the run above, from the gain, loopgain, power and noise benches.
 
 | quantity | first-cut target | landed at tt |
 |---|---|---|
-| transconductor current | 0.75 mA | 0.745 mA |
-| transconductor gm/ID, gm | 6, 4.5 mS | 8.6, 6.4 mS |
-| injected share α | 0.25 | 0.33 (0.242 mA) |
-| injector gm/ID | 15 | 13.8 |
+| injector current | 0.19 mA | 0.234 mA |
+| injector gm/ID | 15 | 13.9 |
 | VRL | 0.24 V | 0.247 V |
-| loop gain L, quad at the crossing | 0.15 | 0.153 |
-| node gain Gnode | 2.6 to 2.8 | 3.61 |
-| LO peak at the quad gates | 0.20 V | 0.21 V |
-| supply power | 6.0 mW | 5.35 mW |
-| DSB noise figure estimate | 13 dB | 13.3 dB |
+| loop gain L, quad at the crossing | 0.15 | 0.151 |
+| node gain Gnode | 2.6 to 2.8 | 3.54 |
+| LO peak at the quad gates | 0.20 V | 0.184 V |
+| supply power | 6.0 mW | 5.83 mW |
+| DSB noise figure estimate | 13 dB | 13.2 dB |
 
-Gnode is above the plan's aim because the crossings at 85 °C with bcs resistors set the floor of the gain window (C1 in doc/design_review.rst). Gnode spans 2.97 (ss, −20 °C, bcs) to 4.16 (ff, −20 °C, 1.26 V, wcs), and the saturation margin stays positive at every corner and crossing. VRL stays between 0.224 V and 0.263 V at every corner and crossing, within the plan's ±40 mV, so v_inj needs no servo. The injected share falls to 0.17 at ss_cold, where the gate networks take more of the replica sink's current, and the IF DC level still holds.
+Gnode is above the plan's aim because the crossings at 85 °C with bcs resistors set the floor of the gain window (C1 in doc/design_review.rst). At the locked corners it spans 3.39 (ss_cold) to 3.54 (tt), and VRL spans 0.228 V (ff_cold) to 0.262 V (ss_hot), within the plan's ±40 mV, so v_inj needs no servo.
 
-The weakest margin is the conducting quad device at ss_hot (9 mV at −14 dBm). The v_locm replica's level is an rppd, so v_locm follows the resistor corner while the stack's need does not.
+The bias references are built for matching. The transconductor reference is eight fingers of the transconductor's own 1 µm finger, the v_inj sink a long-channel mirror of the Widlar current, and the v_locm and vb_sf replicas are twice their first size. The v_locm level is an rppd that carries equal shares of a plain copy of ibias and of the Widlar current. The first share alone makes v_locm follow the resistor corner, and the second alone makes it rise from cold to hot, so the blend leaves the transconductors and the quad the most margin. The LO peak at the quad gates is 0.18 V rather than the plan's 0.20 V, which gives the conducting quad device 25 mV more at ss_hot for 0.2 dB of gain. doc/failures.md records each step.
 
 ## Layout
 
@@ -118,7 +151,7 @@ doc/core.png is generated by layout/picture.py in `make layout`. The cell is sym
 
 The substrate ring encloses the transconductors and the quad, and every dummy has its gate, source and drain on vss. The injector array has no dummies.
 
-`signoff run signoff/core.toml` gave these results.
+`signoff run signoff/core.toml` gave these results in the run above.
 
 | check | result |
 |---|---|
@@ -126,31 +159,29 @@ The substrate ring encloses the transconductors and the quad, and every dummy ha
 | LVS, Magic and netgen | match |
 | extracted core | 284 instances (266 MOS fingers), 140 capacitors, 361 fF of wiring |
 | area | 117.2 × 110.3 µm, 12,927 µm² |
-| core_gain at tt, ss_cold, ss_hot, ff_cold | 8.93, 8.62, 8.74, 8.94 dB |
+| core_gain at tt, ss_cold, ss_hot, ff_cold | 8.73, 8.42, 8.53, 8.74 dB |
 
-Magic writes one MOS instance a finger. One gain run at ss_cold on that netlist (`signoff sim signoff/core.toml gain --corner ss_cold`) took 131 s and gave 8.28 dB, against 22 s for the schematic at tt, on a machine shared with other simulations. `make layout` therefore also writes build/layout/core_merged.spice with layout/merge.py. It merges each device's parallel fingers into one instance with ng and the summed junction areas and perimeters, and keeps every capacitor that Magic extracted. signoff/core.toml names it as the core's extracted netlist, and the same run on it took 23 s. The merged netlist gives 0.34 dB more gain and a larger LO swing at the quad gates, 0.217 V against 0.193 V. The design review expects the kit's fixed gate fringe, counted once a finger, to load each quad gate node by about 46 fF, but no run has separated that cause.
+Magic writes one MOS instance a finger. One gain run at ss_cold on that netlist (`signoff sim signoff/core.toml gain --corner ss_cold`), made before the bias and the LO divider reached their present sizes, took 131 s and gave 8.28 dB, against 22 s for the schematic at tt, on a machine shared with other simulations. `make layout` therefore also writes build/layout/core_merged.spice with layout/merge.py. It merges each device's parallel fingers into one instance with ng and the summed junction areas and perimeters, and keeps every capacitor that Magic extracted. signoff/core.toml names it as the core's extracted netlist, and the same run on it took 23 s. The merged netlist gives 0.34 dB more gain and a larger LO swing at the quad gates, 0.217 V against 0.193 V. The design review expects the kit's fixed gate fringe, counted once a finger, to load each quad gate node by about 46 fF, but no run has separated that cause.
 
-In the extracted netlist x couples 1.89 fF to gate_p and 2.48 fF to gate_n, and y 1.96 fF and 2.38 fF, so the LO that reaches the IF nodes through the wiring is mostly common mode. The feedthrough bench has not been run on the extracted core.
-
-The core_gain row stays open in signoff/pending, because its bench also runs bias, lo_buffer and if_buffer, which are not drawn yet.
+In the extracted netlist x couples 1.89 fF to gate_p and 2.48 fF to gate_n, and y 1.96 fF and 2.38 fF, so the LO that reaches the IF nodes through the wiring is mostly common mode. The two nodes do not see the LO lines exactly equally, and the source of the 0.5 fF imbalance was not found. With nominal devices the LO line at the IF lies between −95.8 and −100.3 dBc at the crossings, and over 20 seeds at tt the worst is −55.4 dBc, so mismatch rather than wiring sets the feedthrough.
 
 ## Benches
 
-Each bench instantiates `mixer` with real source impedances (50 Ω per side) and the 10 kΩ ∥ 1 pF load. Most are plain ngspice decks in benches/, and each post script in benches/post/ measures the raw file with the measure package. The loopgain, invariants, noise and resistive benches are commands in benches/ that write their decks at run time. The transient step is limited to 5 ps, and every window is 50 ns of whole periods. The times are wall-clock times of `make sim` at tt on one ngspice thread a run. Those of iip3, p1db, loopgain, invariants, resistive and noise come from `signoff sim signoff/mixer.toml BENCH --corner tt` while other simulations shared the machine.
+Each bench instantiates `mixer` with real source impedances (50 Ω per side) and the 10 kΩ ∥ 1 pF load. Most are plain ngspice decks in benches/, and each post script in benches/post/ measures the raw file with the measure package. The loopgain, invariants, noise and resistive benches are commands in benches/ that write their decks at run time. The transient step is limited to 5 ps, and every window is 50 ns of whole periods. The times are wall-clock times of `signoff sim signoff/mixer.toml BENCH --corner tt` on the extracted core, on one ngspice thread a run, while three or four other simulations shared the machine.
 
-| bench | rows | stimulus | time at tt |
+| bench | rows | stimulus | time at tt, extracted |
 |---|---|---|---|
-| convert | converts_tt, converts | −30 dBm at 2.42 GHz | 24 s |
-| gain | gain | −30 dBm at 2.42 GHz | 22 s |
-| iip3 | iip3 | one tone at −32 dBm for the leak, then two tones at −32 and −27 dBm each, windows from 250 ns | 165 s |
-| p1db | p1db | −30 dBm, then 1 dB steps from −18 dBm to the first step past 1 dB of compression, at most to −3 dBm | 265 s (11 steps) |
-| power | power | LO only | 22 s |
-| loopgain | loop_gain | .ac with every injector gate broken and driven in antiphase, in three quad states | 1 s |
-| startup | settle | 10 µs ramp of vdd and ibias, LO started at the ramp's end | 248 s |
-| feedthrough | lo_feedthrough | LO only, 20 mismatch seeds | 68 s (20 seeds, in parallel) |
-| invariants | saturation, no_latch | −14 dBm burst from 100 to 300 ns | 85 s |
-| resistive | injection_advantage | the product and the resistive-load version side by side | 40 s |
-| noise | noise_figure | .noise with the quad frozen in two states | 2 s |
+| convert | converts_tt, converts | −30 dBm at 2.42 GHz | 31 s |
+| gain | gain | −30 dBm at 2.42 GHz | 32 s |
+| iip3 | iip3 | one tone at −32 dBm for the leak, then two tones at −32 and −27 dBm each, windows from 250 ns | 211 s |
+| p1db | p1db | −30 dBm, then 1 dB steps from −18 dBm to the first step past 1 dB of compression, at most to −3 dBm | 322 s (11 steps) |
+| power | power | LO only | 45 s |
+| loopgain | loop_gain | .ac with every injector gate broken and driven in antiphase, in three quad states | 3 s |
+| startup | settle | 10 µs ramp of vdd and ibias, LO started at the ramp's end | 322 s |
+| feedthrough | lo_feedthrough | LO only, 20 mismatch seeds | 112 s (20 seeds, in parallel) |
+| invariants | saturation, no_latch | −14 dBm burst from 100 to 300 ns | 137 s |
+| resistive | injection_advantage | the product and the resistive-load version side by side | 64 s |
+| noise | noise_figure | .noise with the quad frozen in two states | 3 s |
 
 The loopgain, invariants and noise benches read the core from the netlist that signoff gives them and flatten it, naming each inner net by its path with `_` between levels (xgm_gate_p, xload_gate_x). They find their devices by terminal nets, so the same code serves the schematic and the extracted core, where the devices are renumbered and each finger can be an instance of its own. The injectors are the PMOS fingers from vdd to x or y, the transconductors the NMOS fingers from d_p or d_n to vss, and the switches the NMOS fingers from x or y to d_p or d_n. measure/netlist.py does the flattening and the search.
 
@@ -164,7 +195,7 @@ The measurement package, measure/, reads ngspice raw files (binary and ASCII) an
 
 ## Layout rules
 
-Besides the kit's DRC deck, layout/rules.py measures two of the kit's rules on a flattened GDS file. Run it as `$PYTHON_EXE layout/rules.py FILE`, adding `--top CELL` when the file has more than one top cell. `make rules` runs it on build/gds/core.gds.
+Besides the kit's DRC deck, layout/rules.py measures two of the kit's rules on a flattened GDS file. Run it as `$PYTHON_EXE layout/rules.py FILE`, adding `--top CELL` when the file has more than one top cell. `make rules` runs it on build/gds/core.gds, and `make test` runs that target. On the drawn core it checked 28 N+ areas and 487 metal shapes and found no violation.
 
 | rule | space or reach | condition |
 |---|---|---|
@@ -178,10 +209,16 @@ The script prints the shapes checked and the violations of each rule, with the f
 
 The script is stricter than the kit's deck in two places. The deck flags only an N+ shape that no grown tie touches, while every part of an N+ area is held to the reach here. The deck also misses a short space between two arms of one polygon beside a wide line, which the script flags. tests/cases/rule_cases.py draws small cases at test time, and tests/test_rules.py checks the outcome and the rule counted in each. A run of the kit's deck (run_drc.py with the latchup, metal1, metaln and topmetal2 tables) on those cases flagged the same rules except in metal1_notch and tie_far_edge_20p1um, which it passed.
 
-## Planted fault
+## Planted faults
 
-signoff/mixer.toml plants one circuit fault, tests/faults/straight_quad_pair.patch. It draws the second switch pair's gates straight instead of crossed, which cancels the RF difference at the IF, and the gain row must fail.
+Each fault is a patch under tests/faults/ that signoff applies to a copy of the project, and each was caught in the run above.
+
+| fault | configuration | slip | caught by |
+|---|---|---|---|
+| follower_on_one_node | signoff/mixer.toml | the second follower's gate copied onto x | the gain row |
+| straight_quad_pair | signoff/core.toml | the second switch pair's gates written straight in the quad's schematic | LVS against the drawn core |
+| open_substrate_ring | signoff/core.toml | the top strip of the substrate ring left out of layout/core.py | `make rules`, which reports LU.b |
 
 ## Open items
 
-signoff/pending lists what is not met or not built: the Verilog-A model and its row, the core_gain row until every block is drawn, the layout rule script, the mixer's rows on the extracted core, the datasheet, the quadrature version, and the layout and model faults. doc/design_review.rst keeps the review's findings and the test that covers each. doc/failures.md keeps each design failure met on the way.
+signoff/pending lists what is not met or not built: the Verilog-A model, its model_gain row and its fault, the datasheet, the quadrature version, and the iip3 case at ff_cold_wcs that the bench refuses. doc/design_review.rst keeps the review's findings and the test or run that covers each. doc/failures.md keeps each design failure met on the way, and the known weakness of the injected share at ss_cold.

@@ -28,11 +28,11 @@ Raising RL from 6 um to 7 um of length gave the missing gain (6.68 dB at the hot
 
 ## Bias references too small to match
 
-Ten fixed seeds at ss_hot gave the saturation margin a spread of 17.6 mV (one sigma), three seeds below zero, and the gain a spread of 0.54 dB. The transconductor reference was a single 1 um finger at L 0.13 um mirrored 24:1, so its threshold offset alone moved the core current by about 9%, and VRL with it. The reference became eight fingers of the transconductor's own finger (24:8), the v_inj sink a long-channel mirror (L 1 um), and the v_locm and vb_sf replicas twice as large. Over 20 seeds at ss_hot (signoff/mismatch.toml) the gain spread fell to 0.22 dB and the saturation margin stayed between 12 and 65 mV.
+Ten fixed seeds at ss_hot gave the saturation margin a spread of 17.6 mV (one sigma), three seeds below zero, and the gain a spread of 0.54 dB. The transconductor reference was a single 1 um finger at L 0.13 um mirrored 24:1, so its threshold offset alone moved the core current by about 9%, and VRL with it. The reference became eight fingers of the transconductor's own finger (24:8), the v_inj sink a long-channel mirror (L 1 um), and the v_locm and vb_sf replicas twice as large. Over 20 seeds at ss_hot (`signoff sim signoff/mismatch.toml BENCH --corner ss_hot --samples 20`, with the core still a schematic) the gain spread fell to 0.22 dB and the saturation margin stayed between 12 and 65 mV. With the extracted core, CI's run of signoff/mismatch.toml gave 0.20 dB and 10.0 to 54.0 mV.
 
 ## Quad margin of 9 mV at ss_hot
 
-The v_locm level was an rppd carrying a plain copy of ibias, so v_locm followed the resistor corner. With wcs resistors it sat high and left the conducting quad device 9 mV at ss_hot, and with bcs resistors it sat low and left the transconductors 13 mV at the hot bcs crossing. Feeding the level from the Widlar current made it independent of the resistor corner, but the level then rose about 40 mV from cold to hot, which left the transconductors 15 mV at the cold bcs crossing. A blend of equal shares balanced the temperature and resistor terms, but the hot wcs corner and the cold bcs crossing still needed v_locm within an 11 mV window. The LO swing at the quad gates was therefore cut from 0.21 V to 0.18 V peak at tt by a larger shunt capacitor in the divider, which costs 0.2 dB of gain and gives the quad 25 mV more. Every corner and crossing then kept at least 30 mV.
+The v_locm level was an rppd carrying a plain copy of ibias, so v_locm followed the resistor corner. With wcs resistors it sat high and left the conducting quad device 9 mV at ss_hot, and with bcs resistors it sat low and left the transconductors 13 mV at the hot bcs crossing. Feeding the level from the Widlar current made it independent of the resistor corner, but the level then rose about 40 mV from cold to hot, which left the transconductors 15 mV at the cold bcs crossing. A blend of equal shares balanced the temperature and resistor terms, but the hot wcs corner and the cold bcs crossing still needed v_locm within an 11 mV window. The LO swing at the quad gates was therefore cut from 0.21 V to 0.18 V peak at tt by a larger shunt capacitor in the divider, which costs 0.2 dB of gain and gives the quad 25 mV more. Every corner and crossing then kept at least 30 mV (invariants bench on the schematic core, 30.7 mV at the cold bcs crossing the least). With the extracted core, CI's run gave 32.5 mV at ss_hot and 34.5 mV at the cold bcs crossing.
 
 ## Known weakness: injected share and gate-network noise
 
