@@ -27,7 +27,7 @@ export PYTHON_EXE
 .PHONY: sim test tables measure-test signoff layout
 
 # Run every bench at the typical corner and print its figures
-sim:
+sim: layout
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench"; \
 	  start=$$(date +%s); \

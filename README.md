@@ -98,7 +98,7 @@ On a fresh machine, run:
 
 ```
 make layout      # draw, extract and merge the core, and draw doc/core.png
-make sim         # every bench at tt, printing its figures and its time
+make sim         # draw the core, then every bench at tt, printing its figures and its time
 make test        # the gm/ID tables, the measurement and rule tests, the layout and its rules, then signoff run on every configuration in signoff/
 make crossings   # every bench once at the four crossings, outside CI
 ```
