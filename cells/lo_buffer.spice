@@ -9,9 +9,9 @@
 
 * The divider assumes 131 fF of quad gate per node, two sg13_lv_nmos 60u/0.13u
 * with the gate at 0.9 V, from a 2.4 GHz small-signal run (108 fF at 0.7 V,
-* 155 fF at 1.1 V). The two cap_cmim parts carry 64 % of the node capacitance.
-* With the quad made 1.5 times larger or smaller the tt swing is 0.170 V or
-* 0.225 V peak.
+* 155 fF at 1.1 V). The two cap_cmim parts carry 68 % of the node capacitance.
+* With the earlier 123 fF shunt and the quad made 1.5 times larger or smaller,
+* the tt swing was 0.170 V or 0.225 V peak.
 
 * Edge, swing and duty figures below come from tests/cases/lo_buffer_bench.sp
 * at tt, the larger and smaller quad from copies of it with three devices per
@@ -46,14 +46,16 @@ xp2_p second_p first_p vdd vdd sg13_lv_pmos w=17.6u l=0.13u ng=8 as=4.004p ad=3.
 xw2_p second_p vss cparasitic c=3f
 
 * Drive the divider
-* 1.9 times the second stage, sets 38 ps rise and 33 ps fall at the gate node
-* through the divider's 81 fF
+* 1.9 times the second stage, sets 39 ps rise and 34 ps fall at the gate node
+* through the divider's 86 fF
 xn3_p third_p second_p vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 xp3_p third_p second_p vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
 xw3_p third_p vss cparasitic c=5f
 
 * Divide onto gate_n
-* 118 fF series and 123 fF shunt give 0.4 V peak to peak with 131 fF of quad gate
+* 118 fF series and about 177 fF shunt give 0.35 V peak to peak with 131 fF of
+* quad gate. The shunt is larger than the first cut's 123 fF, which gave 0.4 V,
+* so the conducting quad device keeps its VDS at the slow hot corner.
 xcs_p third_p gate_n cap_cmim w=8.8u l=8.8u
 xcsh_p gate_n vss cap_cmim w=10.8u l=10.8u
 xwg_p gate_n vss cparasitic c=5f
