@@ -65,8 +65,8 @@ def core_contributors(flat, groups):
     return contributors
 
 
-def contributions(plot, contributors):
-    """Output noise power density of each group, V^2/Hz."""
+def contributions(plot, contributors, index=0):
+    """Output noise power density of each group at one point, V^2/Hz."""
     totals = {name: 0.0 for name in (*FRONT, *BACK, "other")}
     for name in plot.names:
         device = name.removeprefix("onoise_").removeprefix("n.")
@@ -82,8 +82,8 @@ def contributions(plot, contributors):
         for block, prefix in {**FRONT_BLOCKS, **BACK_BLOCKS}.items():
             if device.startswith(prefix):
                 group = block
-        totals[group] += float(plot[name][0]) ** 2
-    whole = float(plot["onoise_spectrum"][0]) ** 2
+        totals[group] += abs(plot[name][index]) ** 2
+    whole = abs(plot["onoise_spectrum"][index]) ** 2
     if abs(sum(totals.values()) - whole) > 0.02 * whole:
         raise SystemExit(f"device totals {sum(totals.values()):.3e} do not add up to {whole:.3e} V^2/Hz")
     return totals
@@ -158,6 +158,24 @@ foreach current 10u 0
   ac lin 1 2.42g 2.42g
   write noise.raw v({gate_p}) v({gate_n}) v(xdut.xcore.d_p) v(xdut.xcore.d_n)
 end
+
+* Sweep the IF from 1 kHz to 100 MHz in both states for the 1/f corner
+* A swept noise run leaves its integral as the current plot, so each
+* spectrum is picked by name: the loop above made noise1 to noise4.
+alterparam hold = 10u
+reset
+op
+noise v(if_p, if_n) vrf_p dec 10 1k 100meg 1
+setplot noise5
+write noise.raw
+ac dec 10 1k 100meg
+write noise.raw v(if_p) v(if_n) v({gate_p}) v({gate_n})
+alterparam hold = 0
+reset
+op
+noise v(if_p, if_n) vrf_p dec 10 1k 100meg 1
+setplot noise7
+write noise.raw
 .endc
 .end
 """
@@ -169,9 +187,10 @@ try:
     plots = raw.read_raw(run.path("noise.raw"))
 except raw.RawFileError as error:
     sys.exit(str(error))
-if len(plots) != 8:
-    sys.exit(f"noise.raw holds {len(plots)} plots, 8 expected")
+if len(plots) != 11:
+    sys.exit(f"noise.raw holds {len(plots)} plots, 11 expected")
 switched, crossing = plots[0:4], plots[4:8]
+sweep_switched, sweep_gain, sweep_crossing = plots[8:11]
 
 # Conversion gain estimate: frozen 20 MHz gain from the gates times the 2.42 GHz drive
 output_noise, drain_noise, low_gain, rf_gain = switched
@@ -206,3 +225,47 @@ for name, value, digits in figures:
     if not math.isfinite(value):
         sys.exit(f"{name} is not a finite number: {value}")
     print(f"{name} = {value:.{digits}f}")
+
+# Sweep the IF: noise after the quad from both states, noise ahead of it white
+frequencies = [abs(value) for value in sweep_switched["frequency"]]
+if len(frequencies) != 51 or len(sweep_crossing["frequency"]) != 51 or len(sweep_gain["frequency"]) != 51:
+    sys.exit("the IF sweep does not hold 51 points from 1 kHz to 100 MHz")
+front_per_gain = sum(noise[name] for name in FRONT) / output_per_source**2
+sweep = []
+for index, frequency in enumerate(frequencies):
+    back = {}
+    for weight, plot in ((1 - CROSSING_SHARE, sweep_switched), (CROSSING_SHARE, sweep_crossing)):
+        for name, value in contributions(plot, contributors, index).items():
+            if name not in FRONT:
+                back[name] = back.get(name, 0.0) + weight * value
+    frozen_at = abs(sweep_gain["if_p"][index] - sweep_gain["if_n"][index]) / abs(
+        sweep_gain[gate_p][index] - sweep_gain[gate_n][index]
+    )
+    per_source = 4 / math.pi * frozen_at * drive / 2
+    device = sum(back.values()) + front_per_gain * per_source**2
+    source = 2 * per_source**2 * 4 * 1.380649e-23 * 290 * 100
+    sweep.append((frequency, device, 10 * math.log10(1 + device / source), back))
+
+# Print the NF at each decade
+for decade, label in ((1e3, "1khz"), (1e4, "10khz"), (1e5, "100khz"), (1e6, "1mhz"), (1e7, "10mhz"), (1e8, "100mhz")):
+    frequency, device, figure, back = min(sweep, key=lambda point: abs(math.log10(point[0] / decade)))
+    if abs(frequency / decade - 1) > 1e-3:
+        sys.exit(f"the IF sweep has no point at {decade:g} Hz")
+    print(f"nf_dsb_{label}_db = {figure:.3f}")
+
+# Name what sets the noise at 100 kHz
+frequency, device, figure, back = min(sweep, key=lambda point: abs(math.log10(point[0] / 1e5)))
+for name in ("followers", "injectors", "quad", "gate_networks_rb"):
+    print(f"share_100khz_{name}_pct = {100 * back[name] / device:.2f}")
+
+# Find the 1/f corner, where the device noise at the output is twice its 20 MHz value
+corner = None
+below = [point for point in sweep if point[0] <= 20.1e6]
+for upper, lower in zip(reversed(below), list(reversed(below))[1:]):
+    if lower[1] >= 2 * device_noise > upper[1]:
+        share = math.log(2 * device_noise / upper[1]) / math.log(lower[1] / upper[1])
+        corner = upper[0] * (lower[0] / upper[0]) ** share
+        break
+if corner is None:
+    sys.exit("the device noise never reaches twice its 20 MHz value between 1 kHz and 20 MHz")
+print(f"flicker_corner_khz = {corner / 1e3:.1f}")
