@@ -24,10 +24,17 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: sim test tables measure-test signoff layout
+.PHONY: sim test tables measure-test signoff layout model
+
+# Compile the Verilog-A model
+model: build/model/mixer.osdi
+
+build/model/mixer.osdi: model/mixer.va
+	@mkdir -p build/model
+	openvaf model/mixer.va -o build/model/mixer.osdi
 
 # Run every bench at the typical corner and print its figures
-sim: layout
+sim: layout model
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench"; \
 	  start=$$(date +%s); \
@@ -53,7 +60,7 @@ layout:
 	$(PYTHON_EXE) layout/picture.py build/gds/core.gds doc/core.png 600
 
 # Sign off every configuration
-signoff:
+signoff: model
 	@for configuration in $(CONFIGURATIONS); do \
 	  echo "== signoff run $$configuration"; \
 	  signoff run $$configuration || exit 1; \
