@@ -69,7 +69,9 @@ module mixer(rf_p, rf_n, lo_p, lo_n, if_p, if_n, vss);
         i_conv = g_c * (v - v * v * v / (v_3 * v_3)) * tanh(v_lo_delayed / v_sw);
 
         // Load the IF node
-        I(node) <+ V(node) / r_eff + c_if * ddt(V(node)) - i_conv;
+        // The quad draws the converted current out of x, so a positive RF
+        // voltage with the LO high pulls the IF node down.
+        I(node) <+ V(node) / r_eff + c_if * ddt(V(node)) + i_conv;
 
         // Limit the IF swing softly
         v_node_limited = v_lim * tanh(V(node) / v_lim);
