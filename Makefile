@@ -15,7 +15,7 @@ $(SIZING_TABLES) &: sizing/gmid.py
 	python3 sizing/gmid.py
 
 # Benches run at the typical corner by make sim
-BENCHES := convert gain iip3 p1db power loopgain startup feedthrough invariants resistive noise
+BENCHES := convert gain iip3 p1db power loopgain startup feedthrough invariants resistive noise model
 
 # Configurations that make test signs off, every one in signoff/ but the limits
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -65,6 +65,11 @@ signoff: model
 	  echo "== signoff run $$configuration"; \
 	  signoff run $$configuration || exit 1; \
 	done
+
+# Fit the model at tt and compare it with the transistors under leakage, outside CI
+.PHONY: leakage
+leakage: layout model
+	python3 benches/leakage.py
 
 # Run every bench once at the crossings, outside CI, into doc/crossings.md's table
 .PHONY: crossings

@@ -192,8 +192,6 @@ except ValueError as error:
 # Take theta from the gate drive against the LO port
 fitted["theta_deg"] = fitting.lag_degrees(reference["lo"], reference["gate"])
 print(f"gate drive {1e3 * abs(reference['gate']) / 2:.1f} mV peak a gate at the fundamental", flush=True)
-if not 0 < fitted["theta_deg"] < 180:
-    sys.exit(f"the gate drive lags the LO port by {fitted['theta_deg']:.1f} degrees, outside the all-pass's 0 to 180")
 
 
 # Measure the IF node with the injection loop closed, the quad held at each offset

@@ -9,7 +9,7 @@
 //   g_c             conversion transconductance, A/V
 //   v_3             third-order voltage, i = g_c (v - v^3 / v_3^2), V
 //   v_sw            commutation voltage of tanh(v_lo,d / v_sw), V
-//   theta_deg       LO phase lag of the gate drive at f_lo, degrees
+//   theta_deg       LO phase lag of the gate drive at f_lo, 0 to 360 degrees
 //   f_lo            frequency at which the all-pass gives theta_deg, Hz
 //   r_eff, c_if     differential IF node resistance and capacitance
 //   v_lim           soft limit of the IF node, v_lim tanh(v / v_lim), V
@@ -36,7 +36,7 @@ module mixer(rf_p, rf_n, lo_p, lo_n, if_p, if_n, vss);
     parameter real g_c = 5e-3 from [0:inf);
     parameter real v_3 = 0.5 from (0:inf);
     parameter real v_sw = 0.05 from (0:inf);
-    parameter real theta_deg = 60 from [0:180);
+    parameter real theta_deg = 60 from [0:360);
     parameter real f_lo = 2.4e9 from (0:inf);
     parameter real r_eff = 1e3 from (0:inf);
     parameter real c_if = 0.4e-12 from [0:inf);
@@ -45,11 +45,20 @@ module mixer(rf_p, rf_n, lo_p, lo_n, if_p, if_n, vss);
     parameter real r_out = 200 from (0:inf);
     parameter real v_if_dc = 0.37;
 
-    real tau, v, v_lo, v_lo_delayed, i_conv, v_node_limited;
+    real lag, polarity, tau, v, v_lo, v_lo_delayed, i_conv, v_node_limited;
 
     analog begin
         // Set the all-pass time constant for the phase lag at f_lo
-        tau = tan(theta_deg * `M_PI / 360) / (2 * `M_PI * f_lo);
+        // A first-order all-pass lags by less than 180 degrees, so a larger
+        // lag is an inversion followed by the rest.
+        if (theta_deg < 180) begin
+            lag = theta_deg;
+            polarity = 1;
+        end else begin
+            lag = theta_deg - 180;
+            polarity = -1;
+        end
+        tau = tan(lag * `M_PI / 360) / (2 * `M_PI * f_lo);
 
         // Load the RF and LO ports
         I(rf_p, vss) <+ V(rf_p, vss) / r_in + c_in * ddt(V(rf_p, vss));
@@ -62,7 +71,7 @@ module mixer(rf_p, rf_n, lo_p, lo_n, if_p, if_n, vss);
         // all-pass output is twice the low-pass less its input.
         v_lo = V(lo_p, lo_n);
         I(lo_low) <+ V(lo_low) - v_lo + tau * ddt(V(lo_low));
-        v_lo_delayed = 2 * V(lo_low) - v_lo;
+        v_lo_delayed = polarity * (2 * V(lo_low) - v_lo);
 
         // Convert with a cubic term and a smooth commutation
         v = V(rf_p, rf_n) / 2;

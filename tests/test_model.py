@@ -33,7 +33,7 @@ def figures(tmp_path_factory):
     result = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     found = dict(re.findall(r"^(\w+_\d) = (\S+)$", result.stdout, re.M))
-    assert len(found) == 8, result.stdout
+    assert len(found) == 10, result.stdout
     return {name: float(value) for name, value in found.items()}
 
 
@@ -50,6 +50,9 @@ def test_leakage_dc_follows_the_lag(figures):
     assert figures["offset_2"] == pytest.approx(-scale * math.cos(math.radians(0 - 60)), rel=0.01)
     assert figures["offset_3"] == pytest.approx(-scale * math.cos(math.radians(90 - 60)), rel=0.01)
     assert figures["offset_4"] == pytest.approx(-scale * math.cos(math.radians(90 - 30)), rel=0.01)
+
+    # A lag past 180 degrees inverts the LO ahead of the all-pass
+    assert figures["offset_5"] == pytest.approx(-scale * math.cos(math.radians(90 - 240)), rel=0.01)
 
 
 def test_all_pass_phase_from_two_leakage_phases(figures):

@@ -26,7 +26,7 @@ rrf_n rf_source_n rf_n 50
 pre_osdi mixer.osdi
 
 * Measure the 20 MHz line and the DC of each case over 60 to 110 ns
-foreach case 1 2 3 4
+foreach case 1 2 3 4 5
   if $case = 1
     alterparam theta = 60
     alterparam wanted = 14.142m
@@ -42,6 +42,9 @@ foreach case 1 2 3 4
   end
   if $case = 4
     alterparam theta = 30
+  end
+  if $case = 5
+    alterparam theta = 240
   end
   reset
   tran 5p 110n 0 5p
