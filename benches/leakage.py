@@ -128,8 +128,21 @@ for name, level, lag in CASES[1:]:
     worst = max(worst, abs(difference))
     row.append(f"{difference:+.2f}")
     rows.append(row)
-clean = [f"{1e3 * results[(kind, 'clean')][0]:+.1f}" for kind in ("transistors", "model")]
+clean = [f"{round(1e3 * results[(kind, 'clean')][0], 1) + 0.0:.1f}" for kind in ("transistors", "model")]
 print(f"worst desensitisation difference {worst:.2f} dB", flush=True)
+
+# Find the phase that the IF DC follows at each level
+# The DC is -K cos(phi - theta) for a lag phi, so the lags of 0 and 90 degrees
+# give theta as the angle of (-DC at 0, -DC at 90).
+phases = []
+for level in LEVELS:
+    angles = []
+    for kind in ("transistors", "model"):
+        in_phase = results[(kind, f"leak_{-level}dbm_0deg")][0]
+        quadrature = results[(kind, f"leak_{-level}dbm_90deg")][0]
+        angles.append(math.degrees(math.atan2(-quadrature, -in_phase)) % 360)
+        angles.append(1e3 * math.hypot(in_phase, quadrature))
+    phases.append([f"{level}", f"{angles[0]:.1f}", f"{angles[2]:.1f}", f"{angles[1]:.1f}", f"{angles[3]:.1f}"])
 
 # Write the table
 card = ", ".join(f"{name} = {printed[name]}" for name in model_deck.PARAMETERS)
@@ -144,6 +157,12 @@ Each case has the wanted tone at {WANTED_DBM} dBm and 2.42 GHz, and the leakage 
 """ + "\n".join("| " + " | ".join(row) + " |" for row in rows) + f"""
 
 The largest difference in desensitisation is {worst:.2f} dB, against an aim of 1 dB.
+
+The IF DC at a lag φ is −K cos(φ − θ). This table gives θ and K as the two lags of each level imply them, beside the model's fitted theta_deg of {parameters["theta_deg"]:.1f}°.
+
+| leakage (dBm) | θ, transistors (°) | θ, model (°) | K, transistors (mV) | K, model (mV) |
+|---|---|---|---|---|
+""" + "\n".join("| " + " | ".join(row) + " |" for row in phases) + f"""
 
 The fitted card was {card}.
 """

@@ -194,8 +194,8 @@ Review of the later work
 ------------------------
 
 The plan's layout, model and quadrature sections were reviewed before that
-work began. L1 to L6 are its findings. L2 to L4 concern the model and the
-quadrature version, which are not built yet.
+work began. L1 to L6 are its findings. L2 and L4 concern the model, and L3
+the quadrature version, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -219,8 +219,9 @@ quadrature version, which are not built yet.
        above the current that reaches the quad.
      - Blocks model_gain.
      - The model's conversion current comes from a core run with the LO
-       buffer driving its gates.
-     - Waits for the model (signoff/pending).
+       buffer driving its gates and x and y held by voltage sources.
+     - The model bench prints the fitted parameters and model_gain at every
+       corner.
    * - L3
      - In the quadrature version a 25% LO with doubled RL raises node gain,
        puts a 4.8 GHz common-mode pulse on each node and lifts the gate
@@ -233,8 +234,11 @@ quadrature version, which are not built yet.
      - The inverter chain delays the gate crossings by 40 to 67 degrees, so
        a model without an LO phase gets the leakage DC wrong.
      - Blocks the model's leakage records.
-     - A fitted LO phase in the model.
-     - Waits for the model (signoff/pending).
+     - A fitted LO phase in the model, a first-order all-pass built with
+       ddt on an internal node.
+     - tests/test_model.py checks the phase and the cos(phi - theta) law on
+       the model alone, and doc/leakage.md compares the model with the
+       transistors under leakage at 0 and 90 degrees.
    * - L5
      - Magic writes one MOS instance a finger (266 in the core), which slows
        every bench.

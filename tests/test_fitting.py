@@ -93,14 +93,6 @@ def test_lag_in_both_orders():
     assert lag_degrees(delayed, reference) == pytest.approx(300)
 
 
-def test_phasor_of_a_known_cosine():
-    time = numpy.linspace(0, 110e-9, 20001)
-    values = 0.3 * numpy.cos(2 * math.pi * 2.4e9 * time + 0.7)
-    phasor = phasors(time, values, 60e-9, 50e-9, [2.4e9])[0]
-    assert abs(phasor) == pytest.approx(0.3, rel=1e-3)
-    assert cmath.phase(phasor) == pytest.approx(0.7, abs=2e-3)
-
-
 def test_soft_limit_of_a_known_conductance():
     # A device whose conductance rises linearly reaches 1 mS at 0.5 V
     voltages = numpy.linspace(0, 1, 1001)

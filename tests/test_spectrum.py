@@ -1,11 +1,12 @@
 """Spectrum tests"""
 
+import cmath
 import math
 
 import numpy
 import pytest
 
-from measure.spectrum import default_points, lines, spectrum, uniform
+from measure.spectrum import default_points, lines, phasors, spectrum, uniform
 
 STOP = 260e-9
 START = 37e-9
@@ -134,3 +135,22 @@ def test_uniform_window_outside_the_record_raises(start, stop):
     with pytest.raises(ValueError) as caught:
         uniform(time, numpy.ones(11), start, stop, 16)
     print(f"{start:.3g} s to {stop:.3g} s: {caught.value}")
+
+
+def test_phasor_of_a_known_cosine():
+    # Refer the phase to time zero, not to the window's start
+    time = numpy.linspace(0, 110e-9, 20001)
+    values = 0.3 * numpy.cos(2 * math.pi * 2.4e9 * time + 0.7)
+    phasor = phasors(time, values, 60e-9, 50e-9, [2.4e9])[0]
+    assert abs(phasor) == pytest.approx(0.3, rel=1e-3)
+    assert cmath.phase(phasor) == pytest.approx(0.7, abs=2e-3)
+
+
+def test_phasors_of_two_tones_in_both_orders():
+    time = numpy.linspace(0, 110e-9, 20001)
+    values = 0.3 * numpy.cos(2 * math.pi * 2.4e9 * time - 1.0) + 0.1 * numpy.cos(2 * math.pi * 20e6 * time + 0.5)
+    forward = phasors(time, values, 60e-9, 50e-9, [2.4e9, 20e6])
+    backward = phasors(time, values, 60e-9, 50e-9, [20e6, 2.4e9])
+    assert forward[0] == pytest.approx(backward[1])
+    assert abs(forward[1]) == pytest.approx(0.1, rel=1e-3)
+    assert cmath.phase(forward[0]) == pytest.approx(-1.0, abs=2e-3)

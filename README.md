@@ -18,6 +18,8 @@ orrinjectmixer is a double-balanced active receive mixer for a 2.4 GHz CW and FM
 
 Every figure in this section comes from one run of `bash .ci/run` on a clean clone of commit 8b76958, with an empty HOME, which took 21 minutes 45 s on 8 cores. Each configuration in signoff/ ran whole. The core (rf_gm, quad and if_load) is drawn and extracted (capacitance only, fingers merged as the Layout section describes). The bias, lo_buffer and if_buffer blocks are schematics with junction areas and estimated wire loads, so signoff labels the mixer's rows "met on the schematic". The typical corner is tt, 1.2 V, 27 °C. The worst corner is the worst of tt, ss_cold (1.14 V, −20 °C, wcs), ss_hot (1.14 V, 85 °C, wcs) and ff_cold (1.26 V, −20 °C, bcs).
 
+The model_gain and model_cg rows were not part of that run. They come from `signoff sim signoff/mixer.toml model --corner CORNER`, run one corner at a time on commit b9d98c0, and the Model section gives every figure of that bench.
+
 | configuration | verdict |
 |---|---|
 | signoff/core.toml | SIGNOFF PASS |
@@ -39,7 +41,8 @@ Every figure in this section comes from one run of `bash .ci/run` on a clean clo
 | lo_feedthrough: LO line at the IF, worst of 20 seeds | ≤ −40 dBc | −55.4 dBc | (tt only) | seed 16 |
 | saturation: least VDS − VDSAT at −14 dBm | ≥ 0 mV | 83.4 mV | 32.5 mV | ss_hot |
 | no_latch: IF DC shift 100 ns after a −14 dBm burst | ≤ 5 mV | 0.000 mV | 0.000 mV | every corner |
-| model_gain: Verilog-A model against the transistors | ≤ 0.5 dB | not built | | |
+| model_gain: Verilog-A model against the transistors | ≤ 0.5 dB | 0.165 dB | 0.166 dB | ff_cold |
+| model_cg (project's own): conversion gain of the fitted model | ≥ 6 dB | 8.90 dB | 8.58 dB | ss_cold |
 | injection_advantage (stretch): gain over a resistive load, schematic | ≥ 6 dB | 4.00 dB, unmet | (tt only) | |
 | noise_figure (stretch): DSB NF, a .noise estimate | ≤ 15 dB | 13.2 dB | (tt only) | |
 
@@ -92,7 +95,7 @@ ff_hot_low is ff at 85 °C and 1.14 V with bcs resistors, and ff_cold_wcs is ff 
 
 ## Getting started
 
-You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, Python 3 with numpy, pytest and gdstk, KLayout's Python module in the interpreter that $PYTHON_EXE names, and `signoff`, the project's sign-off command, which is installed on the project's machines. Only a run that ends SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows listed in signoff/pending.
+You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, OpenVAF, Python 3 with numpy, pytest and gdstk, KLayout's Python module in the interpreter that $PYTHON_EXE names, and `signoff`, the project's sign-off command, which is installed on the project's machines. Only a run that ends SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows listed in signoff/pending.
 
 On a fresh machine, run:
 
@@ -101,6 +104,8 @@ make layout      # draw, extract and merge the core, and draw doc/core.png
 make sim         # draw the core, then every bench at tt, printing its figures and its time
 make test        # the gm/ID tables, the measurement and rule tests, the layout and its rules, then signoff run on every configuration in signoff/
 make crossings   # every bench once at the four crossings, outside CI
+make model       # compile model/mixer.va into build/model/mixer.osdi
+make leakage     # fit the model at tt and compare it with the transistors under leakage, into doc/leakage.md
 ```
 
 `make sizing` sweeps the gm/ID tables from the kit's models and prints the first-cut points and the drawn devices read back from the tables. `bash .ci/run` installs the Python packages and runs `make test`, as CI does.
@@ -165,9 +170,77 @@ Magic writes one MOS instance a finger. One gain run at ss_cold on that netlist 
 
 In the extracted netlist x couples 1.89 fF to gate_p and 2.48 fF to gate_n, and y 1.96 fF and 2.38 fF, so the LO that reaches the IF nodes through the wiring is mostly common mode. The two nodes do not see the LO lines exactly equally, and the source of the 0.5 fF imbalance was not found. With nominal devices the LO line at the IF lies between −95.8 and −100.3 dBc at the crossings, and over 20 seeds at tt the worst is −55.4 dBc, so mismatch rather than wiring sets the feedthrough.
 
+## Model
+
+model/mixer.va is a Verilog-A macromodel of the mixer for records too long to run on the transistors. `make model` compiles it with OpenVAF into build/model/mixer.osdi, and `make sim` and `make signoff` build it first. Besides the mixer's rf_p, rf_n, lo_p, lo_n, if_p and if_n it has a port vss, the reference of its port impedances and of its IF output level. A deck loads it with `pre_osdi build/model/mixer.osdi` in its .control section, or a configuration with `[spice] osdi`, and instantiates it as an N element with a .model card of type mixer.
+
+| part | equation |
+|---|---|
+| RF port | r_in ∥ c_in from each side to vss |
+| LO port | r_lo ∥ c_lo from each side to vss |
+| LO delay | v_lo,d is v(lo_p, lo_n) through the all-pass (1 − sτ)/(1 + sτ), τ = tan(θ/2)/(2π f_lo), inverted first where θ passes 180° |
+| conversion | i = g_c (v − v³/v_3²) tanh(v_lo,d / v_sw), with v = v(rf_p, rf_n)/2, drawn out of the IF node |
+| IF node | r_eff ∥ c_if, differential, read through v_lim tanh(v / v_lim) |
+| followers | if_p and if_n at v_if_dc ± a_sf v / 2, each through r_out |
+
+The all-pass is a unit-conductance low-pass on an internal node, built with ddt, and its output is twice the low-pass less its input. The model uses no cross, timer, transition, idtmod or absdelay. Leakage at exactly f_lo that lags the LO by φ gives an IF DC of −K cos(φ − θ). tests/test_model.py compiles the model and runs tests/cases/model_check.sp, which checks the IF line of a hard switch against g_c·(2/π)·r_eff, the IF DC of leakage at lags of 0 and 90° for θ of 30, 60 and 240°, and θ recovered from two lags.
+
+### Fitting bench
+
+The model bench, benches/model.py, fits every parameter at the corner from runs of the blocks that signoff simulates there, so the core is the extracted one. It reuses benches/command.py to run ngspice and the measure package for lines, phasors and the fits (measure/fitting.py, tested in tests/test_fitting.py).
+
+| parameter | fitted from |
+|---|---|
+| r_in, c_in | .ac of the mixer's RF port at 2.42 GHz, LO terminated |
+| r_lo, c_lo | .ac of the mixer's LO port at 2.40 GHz |
+| g_c, v_3, v_sw | three transients of the core with bias and lo_buffer driving its gates and x and y held at their DC levels by voltage sources, at −30 dBm RF with the 0 dBm LO, at −16 dBm RF, and with the LO at −12 dBm. Each gives the 20 MHz line of half the difference of the held currents, against the RF and LO amplitudes at the ports |
+| theta_deg | lag of the fundamental of gate_p − gate_n behind lo_p − lo_n in the first transient |
+| r_eff, c_if | .ac across x-y of the whole mixer at 20 and 200 MHz, injection loop closed, quad gates held at v_locm ± an offset through 10 Ω, averaged over one LO period of the first transient's gate drive |
+| v_lim | .dc of the core's limiters across x-y about the node's DC level. v_lim is √2 times the voltage at which their conductance reaches 1/r_eff, so the tanh halves its slope where the limiters halve the node's |
+| a_sf, r_out | .ac of bias and if_buffer into 10 kΩ ∥ 1 pF, for the gain and then the output impedance |
+| v_if_dc | mean of if_p and if_n at the operating point |
+| f_lo | the LO frequency, 2.40 GHz |
+
+Holding x and y keeps the current division at the transconductor drains, since the held sources carry only the share that passes the quad. The node is averaged over the LO period because its conductance moves from 1.38 mS with the quad at its crossing to 1.0 mS with the quad switched. A first fit with the switched node alone put the model 0.45 dB above the transistors at tt.
+
+The bench prints the 15 parameters, then runs the gain bench's stimulus on the transistors and on the model and prints cg_transistor_db, cg_model_db and gain_error_db. Last it runs the model with the iip3 bench's tones and the p1db bench's levels and prints iip3_model_dbm and p1db_model_dbm. The model decks use reltol 1e-6, because the model's IM3 lines at −32 dBm per tone lie near the error that reltol 1e-4 allows on a 0.37 V output. With 1e-4 the low-side slope at tt came out 2.600. The bench stops if build/model/mixer.osdi is missing or older than model/mixer.va.
+
+These figures come from `signoff sim signoff/mixer.toml model --corner CORNER` on commit b9d98c0, one corner at a time, with other simulations sharing the machine.
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| r_in (kΩ) | 5.01 | 5.36 | 5.48 | 4.58 |
+| c_in (fF) | 49.8 | 49.6 | 48.9 | 50.9 |
+| r_lo (kΩ) | 5.53 | 9.06 | 7.24 | 4.72 |
+| c_lo (fF) | 17.1 | 13.8 | 14.6 | 19.9 |
+| g_c (mS) | 5.95 | 7.11 | 5.54 | 6.36 |
+| v_3 (V) | 1.46 | 1.40 | 0.84 | 7.47 |
+| v_sw (mV) | 42.6 | 654 | 159 | 26.2 |
+| theta_deg | 115.3 | 153.6 | 149.4 | 88.4 |
+| r_eff (Ω) | 968 | 1018 | 1046 | 885 |
+| c_if (pF) | 0.739 | 0.732 | 0.771 | 0.715 |
+| v_lim (V) | 1.16 | 1.22 | 1.22 | 1.12 |
+| a_sf | 0.801 | 0.814 | 0.789 | 0.817 |
+| r_out (Ω) | 177 | 212 | 195 | 158 |
+| v_if_dc (V) | 0.374 | 0.269 | 0.291 | 0.462 |
+| cg_transistor_db | 8.73 | 8.42 | 8.53 | 8.74 |
+| cg_model_db | 8.90 | 8.58 | 8.68 | 8.90 |
+| gain_error_db | 0.165 | 0.160 | 0.150 | 0.166 |
+| iip3_model_dbm | +2.71 | +3.29 | +2.08 | +3.21 |
+| p1db_model_dbm | −6.40 | −5.78 | −7.04 | −5.91 |
+| run time | 136 s | 100 s | 89 s | 132 s |
+
+At ss_cold the LO buffer loses more of its output at −12 dBm than at the other corners, so v_sw is large there and g_c rises to give the same current at 0 dBm. At ff_cold the held core compresses by less than the fit's resolution at −16 dBm, so v_3 is large and the cubic term does little.
+
+IIP3_PARAGRAPH
+
+### Leakage
+
+`make leakage` fits the model at tt through `signoff sim`, reads the card from the printed figures, and runs the transistor mixer and the model with a −30 dBm wanted tone and leakage at exactly 2.40 GHz, at −25, −20 and −15 dBm and at lags of 0 and 90° behind the LO source. doc/leakage.md holds the table that it writes. In the run of doc/leakage.md the largest difference in desensitisation is 0.52 dB, at −15 dBm and a lag of 90°, where the transistors lose 1.01 dB and the model 0.49 dB, so the 1 dB aim is met. That case carries the largest IF DC, and the model compresses less after the quad than the transistors do, as its P1dB shows. The magnitude K of the IF DC agrees within 2.2% at every level, but its phase does not. The two lags put θ at 100° on the transistors and at 114° on the model, so at a lag of 0° the model's IF DC is about twice the transistors' (28.5 mV against 12.4 mV at −25 dBm). theta_deg counts only the lag of the gate drive behind the LO port, and the model's RF path lags only through its port RC. Whatever lags on the transistors' RF path between the port and the quad, the transconductor and the d_p node, is left out. That is the likeliest cause of the 14°, but no run has separated it.
+
 ## Benches
 
-Each bench instantiates `mixer` with real source impedances (50 Ω per side) and the 10 kΩ ∥ 1 pF load. Most are plain ngspice decks in benches/, and each post script in benches/post/ measures the raw file with the measure package. The loopgain, invariants, noise and resistive benches are commands in benches/ that write their decks at run time. The transient step is limited to 5 ps, and every window is 50 ns of whole periods. The times are wall-clock times of `signoff sim signoff/mixer.toml BENCH --corner tt` on the extracted core, on one ngspice thread a run, while three or four other simulations shared the machine.
+Each bench instantiates `mixer` with real source impedances (50 Ω per side) and the 10 kΩ ∥ 1 pF load. Most are plain ngspice decks in benches/, and each post script in benches/post/ measures the raw file with the measure package. The loopgain, invariants, noise, resistive and model benches are commands in benches/ that write their decks at run time. The transient step is limited to 5 ps, and every window is 50 ns of whole periods. The times are wall-clock times of `signoff sim signoff/mixer.toml BENCH --corner tt` on the extracted core, on one ngspice thread a run, while three or four other simulations shared the machine.
 
 | bench | rows | stimulus | time at tt, extracted |
 |---|---|---|---|
@@ -182,6 +255,7 @@ Each bench instantiates `mixer` with real source impedances (50 Ω per side) and
 | invariants | saturation, no_latch | −14 dBm burst from 100 to 300 ns | 137 s |
 | resistive | injection_advantage | the product and the resistive-load version side by side | 64 s |
 | noise | noise_figure | .noise with the quad frozen in two states | 3 s |
+| model | model_gain, model_cg | block runs that fit the Verilog-A model, then the gain stimulus on the transistors and on the model | 136 s |
 
 The loopgain, invariants and noise benches read the core from the netlist that signoff gives them and flatten it, naming each inner net by its path with `_` between levels (xgm_gate_p, xload_gate_x). They find their devices by terminal nets, so the same code serves the schematic and the extracted core, where the devices are renumbered and each finger can be an instance of its own. The injectors are the PMOS fingers from vdd to x or y, the transconductors the NMOS fingers from d_p or d_n to vss, and the switches the NMOS fingers from x or y to d_p or d_n. measure/netlist.py does the flattening and the search.
 
@@ -211,14 +285,15 @@ The script is stricter than the kit's deck in two places. The deck flags only an
 
 ## Planted faults
 
-Each fault is a patch under tests/faults/ that signoff applies to a copy of the project, and each was caught in the run above.
+Each fault is a patch under tests/faults/ that signoff applies to a copy of the project. The first three were caught in the run above. short_locm_level was not part of that run. Its patch was applied to a copy of commit b9d98c0 and the model and gain benches were run there at tt with `signoff sim`, as the Model section describes.
 
 | fault | configuration | slip | caught by |
 |---|---|---|---|
 | follower_on_one_node | signoff/mixer.toml | the second follower's gate copied onto x | the gain row |
 | straight_quad_pair | signoff/core.toml | the second switch pair's gates written straight in the quad's schematic | LVS against the drawn core |
 | open_substrate_ring | signoff/core.toml | the top strip of the substrate ring left out of layout/core.py | `make rules`, which reports LU.b |
+| short_locm_level, short_locm_level_gain | signoff/mixer.toml | the v_locm level resistor in bias typed 3.2 µm long instead of 32 µm | the model_cg row, and the gain row |
 
 ## Open items
 
-signoff/pending lists what is not met or not built: the Verilog-A model, its model_gain row and its fault, the datasheet, the quadrature version, and the iip3 case at ff_cold_wcs that the bench refuses. doc/design_review.rst keeps the review's findings and the test or run that covers each. doc/failures.md keeps each design failure met on the way, and the known weakness of the injected share at ss_cold.
+signoff/pending lists what is not met or not built: the datasheet, the quadrature version, and the iip3 case at ff_cold_wcs that the bench refuses. The model's long blocker-sweep records (`make records`) are not built yet either. doc/design_review.rst keeps the review's findings and the test or run that covers each. doc/failures.md keeps each design failure met on the way, and the known weakness of the injected share at ss_cold.
