@@ -183,7 +183,7 @@ model/mixer.va is a Verilog-A macromodel of the mixer for records too long to ru
 | IF node | r_eff ∥ c_if, differential, read through v_lim tanh(v / v_lim) |
 | followers | if_p and if_n at v_if_dc ± a_sf v / 2, each through r_out |
 
-The all-pass is a unit-conductance low-pass on an internal node, built with ddt, and its output is twice the low-pass less its input. The model uses no cross, timer, transition, idtmod or absdelay. Leakage at exactly f_lo that lags the LO by φ gives an IF DC of −K cos(φ − θ). tests/test_model.py compiles the model and runs tests/cases/model_check.sp, which checks the IF line of a hard switch against g_c·(2/π)·r_eff, the IF DC of leakage at lags of 0 and 90° for θ of 30, 60 and 240°, and θ recovered from two lags.
+The all-pass is a unit-conductance low-pass on an internal node, built with ddt, and its output is twice the low-pass less its input. The model uses no cross, timer, transition, idtmod or absdelay. Leakage at exactly f_lo that lags the LO by φ gives an IF DC of −K cos(φ − θ). tests/test_model.py compiles the model and runs tests/cases/model_check.sp, which checks the IF line of a hard switch against g_c·v·(2/π)·r_eff, the IF DC of leakage at lags of 0 and 90° for θ of 30, 60 and 240°, and θ recovered from two lags.
 
 ### Fitting bench
 
@@ -191,14 +191,14 @@ The model bench, benches/model.py, fits every parameter at the corner from runs 
 
 | parameter | fitted from |
 |---|---|
-| r_in, c_in | .ac of the mixer's RF port at 2.42 GHz, LO terminated |
-| r_lo, c_lo | .ac of the mixer's LO port at 2.40 GHz |
+| r_in, c_in | .ac of the mixer's RF port at 2.42 GHz, the LO ports held at 0 V |
+| r_lo, c_lo | .ac of the mixer's LO port at 2.40 GHz, the RF ports held at 0 V |
 | g_c, v_3, v_sw | three transients of the core with bias and lo_buffer driving its gates and x and y held at their DC levels by voltage sources, at −30 dBm RF with the 0 dBm LO, at −16 dBm RF, and with the LO at −12 dBm. Each gives the 20 MHz line of half the difference of the held currents, against the RF and LO amplitudes at the ports |
 | theta_deg | lag of the fundamental of gate_p − gate_n behind lo_p − lo_n in the first transient |
 | r_eff, c_if | .ac across x-y of the whole mixer at 20 and 200 MHz, injection loop closed, quad gates held at v_locm ± an offset through 10 Ω, averaged over one LO period of the first transient's gate drive |
 | v_lim | .dc of the core's limiters across x-y about the node's DC level. v_lim is √2 times the voltage at which their conductance reaches 1/r_eff, so the tanh halves its slope where the limiters halve the node's |
 | a_sf, r_out | .ac of bias and if_buffer into 10 kΩ ∥ 1 pF, for the gain and then the output impedance |
-| v_if_dc | mean of if_p and if_n at the operating point |
+| v_if_dc | mean of if_p and if_n at the operating point without LO |
 | f_lo | the LO frequency, 2.40 GHz |
 
 Holding x and y keeps the current division at the transconductor drains, since the held sources carry only the share that passes the quad. The node is averaged over the LO period because its conductance moves from 1.38 mS with the quad at its crossing to 1.0 mS with the quad switched. A first fit with the switched node alone put the model 0.45 dB above the transistors at tt.
@@ -230,9 +230,9 @@ These figures come from `signoff sim signoff/mixer.toml model --corner CORNER` o
 | p1db_model_dbm | −6.40 | −5.78 | −7.04 | −5.91 |
 | run time | 136 s | 100 s | 89 s | 132 s |
 
-At ss_cold the LO buffer loses more of its output at −12 dBm than at the other corners, so v_sw is large there and g_c rises to give the same current at 0 dBm. At ff_cold the held core compresses by less than the fit's resolution at −16 dBm, so v_3 is large and the cubic term does little.
+At ss_cold the held IF current falls to a third with the LO at −12 dBm (16.5 µA against 48.0 µA), while at the other corners it falls by 22% at most. v_sw is therefore large at ss_cold, and g_c rises so that the current at the 0 dBm LO stays the same. At ff_cold the held core compresses by only 0.0005 dB at −16 dBm, so v_3 is large and the cubic term does little.
 
-IIP3_PARAGRAPH
+At tt the transistors gave an IIP3 of +2.59 dBm and a P1dB of −8.78 dBm in `signoff sim` runs of the iip3 and p1db benches on commit 3747419, whose circuit and benches are those of b9d98c0, against +2.71 dBm and −6.40 dBm from the model. The IIP3 agrees within 0.12 dB, but the model's P1dB is 2.4 dB high. The held core compresses by only 0.014 dB at −16 dBm at tt, so the transistors compress after the quad, in the IF node or the followers. There the model's only nonlinearity is the limiters' tanh, and its followers are linear. No run has yet separated the node's share from the followers'.
 
 ### Leakage
 
@@ -285,14 +285,14 @@ The script is stricter than the kit's deck in two places. The deck flags only an
 
 ## Planted faults
 
-Each fault is a patch under tests/faults/ that signoff applies to a copy of the project. The first three were caught in the run above. short_locm_level was not part of that run. Its patch was applied to a copy of commit b9d98c0 and the model and gain benches were run there at tt with `signoff sim`, as the Model section describes.
+Each fault is a patch under tests/faults/ that signoff applies to a copy of the project. The first three were caught in the run above. locm_replica_on_vss was not part of that run. Its change was made in a copy of commit 3747419, and the model and gain benches were run there with `signoff sim`. At tt v_locm fell from 0.93 V to 0.51 V, g_c from 5.95 mS to 3.73 mS and v_3 from 1.46 V to 0.33 V. The model's gain fell from 8.90 dB to 4.48 dB and the transistors' from 8.73 dB to 4.25 dB, so model_cg and gain both missed their 6 dB. At ff_cold the model's gain was 4.82 dB. signoff has not yet run the [[fault]] entries themselves.
 
 | fault | configuration | slip | caught by |
 |---|---|---|---|
 | follower_on_one_node | signoff/mixer.toml | the second follower's gate copied onto x | the gain row |
 | straight_quad_pair | signoff/core.toml | the second switch pair's gates written straight in the quad's schematic | LVS against the drawn core |
 | open_substrate_ring | signoff/core.toml | the top strip of the substrate ring left out of layout/core.py | `make rules`, which reports LU.b |
-| short_locm_level, short_locm_level_gain | signoff/mixer.toml | the v_locm level resistor in bias typed 3.2 µm long instead of 32 µm | the model_cg row, and the gain row |
+| locm_replica_on_vss, locm_replica_on_vss_gain | signoff/mixer.toml | the source of the v_locm replica in bias written on vss, which leaves its level resistor out | the model_cg row, and the gain row |
 
 ## Open items
 
