@@ -296,4 +296,4 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 
 ## Open items
 
-signoff/pending lists what is not met or not built: the datasheet, the quadrature version, and the iip3 case at ff_cold_wcs that the bench refuses. The model's long blocker-sweep records (`make records`) are not built yet either. doc/design_review.rst keeps the review's findings and the test or run that covers each. doc/failures.md keeps each design failure met on the way, and the known weakness of the injected share at ss_cold.
+signoff/pending lists what is not met or not built: the model's long blocker-sweep records, the datasheet, the quadrature version, and the iip3 case at ff_cold_wcs that the bench refuses. doc/design_review.rst keeps the review's findings and the test or run that covers each. doc/failures.md keeps each design failure met on the way, and the known weakness of the injected share at ss_cold.
