@@ -83,3 +83,22 @@ RULES_GDS := build/gds/core.gds
 rules: layout
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set, and layout/rules.py needs KLayout's Python"; exit 1; }
 	$(PYTHON_EXE) layout/rules.py $(RULES_GDS)
+
+.PHONY: records curves plots
+
+# Fit the model at tt, run the beat-tone SFDR records on it and plot them
+# The plot is drawn even when records failed, and the target then fails.
+records: layout model
+	@status=0; python3 sweeps/records.py || status=$$?; \
+	python3 doc/plots.py sfdr || status=1; \
+	exit $$status
+
+# Run the datasheet's transistor curves at tt and plot them
+curves: layout
+	@status=0; python3 sweeps/curves.py || status=$$?; \
+	python3 doc/plots.py gain_vs_if gain_vs_pin im3_vs_pin || status=1; \
+	exit $$status
+
+# Draw every datasheet plot from the committed CSVs, with matplotlib 3.9.2 from PyPI
+plots:
+	python3 doc/plots.py

@@ -30,6 +30,19 @@ def conversion_gain_db(if_amplitude, source_open_circuit_amplitude):
 
 def clean_db(frequencies, amplitudes, wanted, low, high):
     """Wanted line over the largest other line from low to high, DC excluded."""
+    wanted_amplitude, _, largest = _wanted_and_largest(frequencies, amplitudes, wanted, low, high)
+    if largest == 0:
+        return math.inf
+    return _db(wanted_amplitude / largest)
+
+
+def largest_other_line(frequencies, amplitudes, wanted, low, high):
+    """Frequency and amplitude of the largest line from low to high, DC and the wanted line excluded."""
+    _, frequency, largest = _wanted_and_largest(frequencies, amplitudes, wanted, low, high)
+    return frequency, largest
+
+
+def _wanted_and_largest(frequencies, amplitudes, wanted, low, high):
     frequencies = numpy.asarray(frequencies, dtype=numpy.float64)
     amplitudes = numpy.abs(numpy.asarray(amplitudes))
     if frequencies.shape != amplitudes.shape or frequencies.ndim != 1:
@@ -50,11 +63,10 @@ def clean_db(frequencies, amplitudes, wanted, low, high):
     if not others.any():
         raise ValueError(f"no line other than {wanted:.9g} Hz lies between {low:.9g} and {high:.9g} Hz")
 
-    # Compare with the largest of them
-    largest = amplitudes[others].max()
-    if largest == 0:
-        return math.inf
-    return _db(amplitudes[wanted_index] / largest)
+    # Take the largest of them, the lowest frequency on a tie
+    candidates = numpy.flatnonzero(others)
+    largest_index = candidates[numpy.argmax(amplitudes[candidates])]
+    return float(amplitudes[wanted_index]), float(frequencies[largest_index]), float(amplitudes[largest_index])
 
 
 def iip3_dbm(input_dbm, fundamental_low, fundamental_high, im3_low, im3_high):

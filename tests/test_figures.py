@@ -12,6 +12,7 @@ from measure.figures import (
     conversion_gain_db,
     iip3_dbm,
     im3_slope,
+    largest_other_line,
     open_circuit_to_available_dbm,
     p1db_dbm,
 )
@@ -90,6 +91,33 @@ def test_clean_db_known_lines():
     assert clean_db(frequencies, amplitudes, 20e6, 0.0, 40e6) == pytest.approx(40.0, abs=1e-12)
     assert clean_db(frequencies, amplitudes, 20e6, 1e6, 3e9) == pytest.approx(-20.0, abs=1e-12)
     print("clean_db gives 40 dB over the 40 MHz line and ignores DC")
+
+
+def test_largest_other_line_in_both_orders():
+    frequencies = numpy.arange(0, 401) * 0.5e6
+    beat = 2e6
+
+    # Put two unequal spurs on either side of each other
+    for first, second in ((4e6, 6e6), (6e6, 4e6)):
+        amplitudes = numpy.zeros(frequencies.size)
+        amplitudes[0] = 3.0
+        amplitudes[int(beat / 0.5e6)] = 0.2
+        amplitudes[int(first / 0.5e6)] = 2e-4
+        amplitudes[int(second / 0.5e6)] = 1e-4
+        frequency, amplitude = largest_other_line(frequencies, amplitudes, beat, 1e6, 200e6)
+        assert frequency == pytest.approx(first)
+        assert amplitude == pytest.approx(2e-4)
+        assert clean_db(frequencies, amplitudes, beat, 1e6, 200e6) == pytest.approx(60.0, abs=1e-9)
+    print("largest_other_line finds the 60 dB spur in both orders and ignores DC")
+
+
+def test_largest_other_line_refuses_bad_input():
+    frequencies = numpy.arange(0, 401) * 0.5e6
+    with pytest.raises(ValueError, match="equal length"):
+        largest_other_line(frequencies, numpy.ones(400), 2e6, 1e6, 200e6)
+    with pytest.raises(ValueError, match="no line at the wanted"):
+        largest_other_line(frequencies, numpy.ones(401), 2.2e6, 1e6, 200e6)
+    print("unequal lengths and a missing wanted line raise")
 
 
 def test_clean_db_missing_wanted_bin_raises():
