@@ -178,16 +178,16 @@ def sfdr():
     reference = [row for row in rows if row["leakage_dbm"] == "off"]
     swept = [row for row in rows if row["leakage_dbm"] != "off"]
 
-    # Group the records by phase
-    phases = sorted({float(row["phase_deg"]) for row in swept if row["phase_deg"]})
+    # Group the records by the leakage's lag
+    lags = sorted({float(row["lag_deg"]) for row in swept if row["lag_deg"]})
     figure, axes = pyplot.subplots(figsize=SIZE)
-    for phase in phases:
-        chosen = [row for row in swept if row["phase_deg"] and float(row["phase_deg"]) == phase and row["status"] == "ok"]
+    for lag in lags:
+        chosen = [row for row in swept if row["lag_deg"] and float(row["lag_deg"]) == lag and row["status"] == "ok"]
         chosen.sort(key=lambda row: float(row["leakage_dbm"]))
         powers = [float(row["leakage_dbm"]) for row in chosen]
         values = [float(row["sfdr_db"]) for row in chosen]
-        axes.plot(powers, values, "o-", label=f"leakage at {phase:g}° to the LO")
-        print(f"sfdr: {phase:g} deg: " + ", ".join(f"{p:g} dBm {v:.1f} dB" for p, v in zip(powers, values)), flush=True)
+        axes.plot(powers, values, "o-", label=f"leakage {lag:g}° behind the LO")
+        print(f"sfdr: {lag:g} deg: " + ", ".join(f"{p:g} dBm {v:.1f} dB" for p, v in zip(powers, values)), flush=True)
 
     # Mark the record without leakage
     if reference and reference[0]["status"] == "ok":

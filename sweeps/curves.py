@@ -19,7 +19,7 @@ CURVES = [
         "parameter": "f_if",
         "values": [1e6, 20e6, 60e6, 100e6, 140e6, 200e6, 300e6, 400e6],
         "figures": ["f_if_mhz", "if_amplitude_mv", "cg_db"],
-        "about": "conversion gain at -30 dBm against IF frequency, RF at 2.40 GHz plus the IF",
+        "about": "Conversion gain at -30 dBm against IF frequency, RF at 2.40 GHz plus the IF",
     },
     {
         "csv": "gain_vs_pin.csv",
@@ -27,7 +27,7 @@ CURVES = [
         "parameter": "rf_dbm",
         "values": [-30, -25, -20, -16, -14, -12, -11, -10, -9, -8, -7, -6, -5],
         "figures": ["rf_dbm", "if_amplitude_mv", "cg_db"],
-        "about": "conversion gain at 2.42 GHz, 20 MHz IF, against available input power",
+        "about": "Conversion gain at 2.42 GHz, 20 MHz IF, against available input power",
     },
     {
         "csv": "im3_vs_pin.csv",
@@ -35,7 +35,7 @@ CURVES = [
         "parameter": "tone_dbm",
         "values": [-36, -32, -28, -24, -20, -16, -12],
         "figures": ["tone_dbm", "line_40mhz_dbv", "line_60mhz_dbv", "line_20mhz_dbv", "line_80mhz_dbv"],
-        "about": "two tones at 2.44 and 2.46 GHz, IF lines at 40 and 60 MHz and IM3 at 20 and 80 MHz, in dBV peak differential",
+        "about": "Two tones at 2.44 and 2.46 GHz, IF lines at 40 and 60 MHz and IM3 at 20 and 80 MHz, in dBV peak differential",
     },
 ]
 

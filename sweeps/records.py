@@ -21,16 +21,26 @@ LO_DRIVE = 0.4472
 BEAT_FREQUENCY = 2e6
 BEAT_DBM = -30.0
 LEAKAGE_DBM = [-30, -25, -20, -15, -10, -5]
-LEAKAGE_PHASES = [0, 45, 90, 135]
+
+# Sweep the leakage's lag over half a circle
+# The model is odd in its RF input and a beat period holds an even number of
+# LO periods, so a lag of 180 degrees more flips the sign of the IF DC and
+# leaves every line's amplitude as it was.
+LEAKAGE_LAGS = [0, 45, 90, 135]
 
 # Record and window
 # The window holds 4800 LO periods and 4 beat periods, so the LO, the beat
 # tone and every product of the two fall on whole 500 kHz bins.
 START = 200e-9
 WINDOW = 2e-6
-STEP = 5e-12
 BAND = (1e6, 200e6)
 DRIFT_SPAN = 500e-9
+
+# Limit the step to 1 ps
+# The fitted commutation edge is only a few picoseconds wide. At 5 ps the
+# record without leakage showed odd beat harmonics near -60 dBc that are not
+# in the model, while 1 ps and 0.5 ps agreed within 0.01 dB.
+STEP = 1e-12
 
 # Runs
 PARALLEL = 2
@@ -38,6 +48,7 @@ FIT_FOLDER = "build/sim/records_fit"
 RECORD_FOLDER = "build/records"
 CSV_PATH = "runs/records/sfdr.csv"
 PARAMETER = re.compile(r"^(?:model\.)?(\w+) = (\S+)$")
+SUMMARY = re.compile(r"(\w+)=([-+0-9.eE]+)")
 DECLARATION = re.compile(r"^\s*parameter\s+(?:real|integer)\s+(\w+)", re.M)
 MODULE = re.compile(r"^\s*module\s+(\w+)\s*\(([^)]*)\)", re.M)
 SIGNAL_PORTS = ("rf_p", "rf_n", "lo_p", "lo_n", "if_p", "if_n")
@@ -47,7 +58,7 @@ ERROR = re.compile(r"error|fatal|no such vector|timestep too small", re.I)
 COLUMNS = [
     "record",
     "leakage_dbm",
-    "phase_deg",
+    "lag_deg",
     "beat_gain_db",
     "if_dc_mv",
     "dc_drift_mv",
@@ -76,7 +87,11 @@ def fit_parameters(names):
         sys.exit(f"the model bench failed (exit {result.returncode}); see {RECORD_FOLDER}/fit.log")
 
     # Prefer the bench's own lines, which carry every digit it printed
-    logs = sorted(glob.glob(os.path.join(ROOT, FIT_FOLDER, "**", "run.log"), recursive=True))
+    logs = sorted(
+        path
+        for name in ("command.log", "run.log")
+        for path in glob.glob(os.path.join(ROOT, FIT_FOLDER, "**", name), recursive=True)
+    )
     for log in logs:
         with open(log) as stream:
             found = parse_parameters(stream.read(), names)
@@ -84,6 +99,10 @@ def fit_parameters(names):
             print(f"parameters read from {os.path.relpath(log, ROOT)}", flush=True)
             return found
     found = parse_parameters(text, names)
+    for line in text.splitlines():
+        if not found and line.startswith("model tt:"):
+            pairs = dict(SUMMARY.findall(line))
+            found = {name: float(value) for name, value in pairs.items() if name in names}
     if not found:
         sys.exit(f"the model bench printed none of the parameters {', '.join(names)}; see {RECORD_FOLDER}/fit.log")
     return found
@@ -96,7 +115,10 @@ def parse_parameters(text, names):
         match = PARAMETER.match(line.strip())
         if not match or match.group(1) not in names:
             continue
-        number = float(match.group(2))
+        try:
+            number = float(match.group(2))
+        except ValueError:
+            number = math.nan
         if not math.isfinite(number):
             sys.exit(f"{match.group(1)} is printed as {match.group(2)}, not a finite number")
         found[match.group(1)] = number
@@ -125,7 +147,7 @@ def half_amplitude(power_dbm):
     return figures.available_to_open_circuit(power_dbm) / 2
 
 
-def deck(module, ports, parameters, leakage_dbm, phase_deg):
+def deck(module, ports, parameters, leakage_dbm, lag_deg):
     """Deck of one record, the leakage left out when its power is None."""
     values = " ".join(f"{name}={value!r}" for name, value in parameters.items())
     nets = " ".join("0" if port in GROUND_PORTS else port for port in ports)
@@ -145,7 +167,7 @@ def deck(module, ports, parameters, leakage_dbm, phase_deg):
         "rlo_p lo_source_p lo_p 50",
         "rlo_n lo_source_n lo_n 50",
         "",
-        f"* Beat tone at {BEAT_DBM:g} dBm above the LO, leakage at the LO frequency",
+        f"* Beat tone of {BEAT_DBM:g} dBm {BEAT_FREQUENCY / 1e6:g} MHz above the LO, leakage at the LO frequency",
         f"vbeat_p rf_source_p leak_p sin(0 {beat:.9g} {LO_FREQUENCY + BEAT_FREQUENCY:.9g})",
         f"vbeat_n rf_source_n leak_n sin(0 {-beat:.9g} {LO_FREQUENCY + BEAT_FREQUENCY:.9g})",
     ]
@@ -154,8 +176,8 @@ def deck(module, ports, parameters, leakage_dbm, phase_deg):
     else:
         leak = half_amplitude(leakage_dbm)
         lines += [
-            f"vleak_p leak_p 0 sin(0 {leak:.9g} {LO_FREQUENCY:.6g} 0 0 {phase_deg:g})",
-            f"vleak_n leak_n 0 sin(0 {-leak:.9g} {LO_FREQUENCY:.6g} 0 0 {phase_deg:g})",
+            f"vleak_p leak_p 0 sin(0 {leak:.9g} {LO_FREQUENCY:.6g} 0 0 {-lag_deg:g})",
+            f"vleak_n leak_n 0 sin(0 {-leak:.9g} {LO_FREQUENCY:.6g} 0 0 {-lag_deg:g})",
         ]
     lines += [
         "rrf_p rf_source_p rf_p 50",
@@ -203,14 +225,14 @@ def measure(path):
 
 def run_record(case, module, ports, parameters, osdi):
     """Simulate and measure one record; failures come back as a status and a reason."""
-    name, leakage_dbm, phase_deg = case
+    name, leakage_dbm, lag_deg = case
     folder = os.path.join(ROOT, RECORD_FOLDER, name)
     os.makedirs(folder, exist_ok=True)
-    row = {"record": name, "leakage_dbm": "off" if leakage_dbm is None else leakage_dbm, "phase_deg": "" if leakage_dbm is None else phase_deg}
+    row = {"record": name, "leakage_dbm": "off" if leakage_dbm is None else leakage_dbm, "lag_deg": "" if leakage_dbm is None else lag_deg}
 
     # Write the deck and the model's loader
     with open(os.path.join(folder, "record.sp"), "w") as stream:
-        stream.write(deck(module, ports, parameters, leakage_dbm, phase_deg))
+        stream.write(deck(module, ports, parameters, leakage_dbm, lag_deg))
     with open(os.path.join(folder, ".spiceinit"), "w") as stream:
         stream.write(f"set num_threads=1\nosdi {osdi}\n")
     raw_path = os.path.join(folder, "record.raw")
@@ -240,11 +262,11 @@ def run_record(case, module, ports, parameters, osdi):
 
 
 def cases():
-    """Reference without leakage, then every leakage power at every phase."""
+    """Reference without leakage, then every leakage power at every lag."""
     chosen = [("leakage_off", None, None)]
     for power in LEAKAGE_DBM:
-        for phase in LEAKAGE_PHASES:
-            chosen.append((f"leakage_{-power}dbm_{phase}deg", power, phase))
+        for lag in LEAKAGE_LAGS:
+            chosen.append((f"leakage_{-power}dbm_{lag}deg", power, lag))
     return chosen
 
 
@@ -287,9 +309,11 @@ def main():
         fit_note = "parameters fitted at tt by signoff sim signoff/mixer.toml model --corner tt on the extracted core"
     listing = ", ".join(f"{name} = {value:.6g}" for name, value in parameters.items())
     print(f"model {module} with {listing}", flush=True)
-    defaults = [name for name in names if name not in parameters]
-    if defaults:
-        print(f"left at the model's defaults: {', '.join(defaults)}", flush=True)
+
+    # Refuse a fit that leaves a parameter at its default
+    missing = [name for name in names if name not in parameters]
+    if missing:
+        sys.exit(f"no value for {', '.join(missing)}; every parameter of {module} must be fitted")
 
     # Run the records two at a time
     chosen = cases()
@@ -317,7 +341,7 @@ def main():
     note = (
         f"Model {module} ({arguments.source}), {fit_note}. Beat tone {BEAT_DBM:g} dBm at LO + {BEAT_FREQUENCY / 1e6:g} MHz, "
         f"window {WINDOW * 1e6:g} us from {START * 1e9:g} ns, SFDR over {BAND[0] / 1e6:g} to {BAND[1] / 1e6:g} MHz, "
-        f"{len(chosen)} records in {total:.0f} s, {PARALLEL} at once."
+        f"{len(chosen)} records in {total:.0f} s, {PARALLEL} at once. Parameters: {listing}."
     )
     write_csv(ordered, note)
     failed = [row for row in ordered if row["status"] != "ok"]

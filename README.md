@@ -106,6 +106,9 @@ make test        # the gm/ID tables, the measurement and rule tests, the layout 
 make crossings   # every bench once at the four crossings, outside CI
 make model       # compile model/mixer.va into build/model/mixer.osdi
 make leakage     # fit the model at tt and compare it with the transistors under leakage, into doc/leakage.md
+make curves      # the datasheet's transistor curves at tt into runs/curves/, and their plots
+make records     # fit the model at tt, run the beat-tone SFDR records into runs/records/, and plot them
+make plots       # redraw every datasheet plot in doc/ from the committed CSV files
 ```
 
 `make sizing` sweeps the gm/ID tables from the kit's models and prints the first-cut points and the drawn devices read back from the tables. `bash .ci/run` installs the Python packages and runs `make test`, as CI does.
@@ -267,6 +270,42 @@ The LO buffer has a standalone bench of its own, tests/cases/lo_buffer_bench.sp,
 
 The measurement package, measure/, reads ngspice raw files (binary and ASCII) and computes lines, gain, IIP3, P1dB and settling from coherent windows. Its tests in tests/ use synthetic signals with known answers and raw files that ngspice writes at test time.
 
+## Curves and records
+
+The datasheet's curves come from two sweeps outside CI. `make curves` runs three transistor benches at tt, and `make records` runs long records of the Verilog-A model with the transmitter leakage present. Each writes CSV files under runs/ whose first line names the script and the run, and doc/plots.py draws the PNG plots in doc/ from them with matplotlib 3.9.2. `make plots` redraws every plot from the committed CSV files.
+
+### Transistor curves
+
+sweeps/curves.py calls `signoff sim sweeps/curves.toml BENCH --corner tt` once for each curve, with the swept parameter given by `--at` and two runs at a time. The core is extracted and the other blocks are schematics. The benches benches/curve_gain_if.sp, benches/curve_gain_pin.sp and benches/curve_im3_pin.sp drive the mixer as the gain bench does, and sweeps/curves.toml holds no row. The figures below come from the run whose CSV files are committed, and the times are wall-clock times of two runs at once while other simulations shared the machine.
+
+| curve | CSV and plot | points | figure at tt | time |
+|---|---|---|---|---|
+| gain against IF frequency | gain_vs_if | −30 dBm at 2.40 GHz plus 1, 20, 60, 100, 140, 200, 300 and 400 MHz | 3 dB below the 20 MHz gain at 141 MHz | 298 s |
+| gain against input power | gain_vs_pin | 2.42 GHz from −30 to −5 dBm, in 1 dB steps from −12 dBm | input 1 dB compression at −8.78 dBm | 206 s |
+| IM3 against input power | im3_vs_pin | two tones at 2.44 and 2.46 GHz, −36 to −12 dBm per tone in 4 dB steps | IIP3 +2.82 dBm, the worse (high) side | 347 s |
+
+An IF that is a multiple of 20 MHz is measured over the gain bench's 50 ns window from 60 ns. The 1 MHz point takes one whole period of its IF, 1 µs, as its window. The intercept is where lines of slope 1 and 3 meet when fitted through the levels at and below −28 dBm per tone, where the IM3 slope is 3.08 on the low side and 3.11 on the high side. It lies above the iip3 row's figure, which takes the products at −27 dBm alone.
+
+### Beat-tone SFDR records
+
+sweeps/records.py first fits the model at tt with `signoff sim signoff/mixer.toml model --corner tt` and reads the fitted parameters from the lines that the model bench prints. It then simulates the compiled model in ngspice with those parameters, two records at a time on one thread each, with the gain bench's sources and load. The LO is 0 dBm at 2.40 GHz. The wanted signal is an FMCW beat tone of −30 dBm at 2.402 GHz, and the transmitter leakage is a tone at exactly 2.40 GHz in series with it. The leakage is swept from −30 to −5 dBm in 5 dB steps, at lags of 0°, 45°, 90° and 135° behind the LO source, and one record has no leakage.
+
+The beat frequency is 2 MHz. Each record runs 2.2 µs, and its last 2 µs are the window. That window holds 4800 LO periods and 4 beat periods, so the LO, the beat tone and every product of the two fall on exact 500 kHz bins, and a line that is no harmonic of the beat would show between the harmonics. The SFDR is the beat line over the largest other line from 1 to 200 MHz, the band of the converts row. The step is limited to 1 ps, because the fitted commutation edge is only a few picoseconds wide and a 5 ps step added numerical harmonics near −60 dBc. Four lags over half a circle stand for the whole circle. The model is odd in its RF input and a beat period holds an even number of LO periods, so a lag 180° larger gives the same lines with the IF DC reversed.
+
+The SFDR in dB from the committed run, on the model with its parameters fitted at tt on the extracted core, is:
+
+| leakage | lag 0° | lag 45° | lag 90° | lag 135° |
+|---|---|---|---|---|
+| −30 dBm | 67.5 | 68.4 | 60.6 | 60.4 |
+| −25 dBm | 62.4 | 63.4 | 55.6 | 55.4 |
+| −20 dBm | 57.5 | 58.2 | 50.6 | 50.5 |
+| −15 dBm | 52.6 | 53.5 | 45.8 | 45.6 |
+| −10 dBm | 47.7 | 48.7 | 41.2 | 41.0 |
+| −5 dBm | 43.3 | 44.2 | 37.4 | 37.3 |
+| none | 76.2 | | | |
+
+Without leakage the largest other line is the beat's third harmonic at 6 MHz. With leakage it is the second harmonic at 4 MHz in every record, and it grows with the leakage, so the SFDR falls by about 1 dB for each dB of leakage. The lags of 90° and 135° lie near the model's fitted LO phase of 115.3°, where the leakage converts to the largest IF DC, and they lose 6 to 7 dB against the lags of 0° and 45°. At −5 dBm and 135° the IF DC reaches −552 mV and the beat's gain falls from 8.95 dB to 4.32 dB. The fit took 149 s and the 25 records 302 s, about 20 s each. These figures come from the model, and no transistor run stands beside them. The Leakage section above compares the model with the transistors under leakage.
+
 ## Layout rules
 
 Besides the kit's DRC deck, layout/rules.py measures two of the kit's rules on a flattened GDS file. Run it as `$PYTHON_EXE layout/rules.py FILE`, adding `--top CELL` when the file has more than one top cell. `make rules` runs it on build/gds/core.gds, and `make test` runs that target. On the drawn core it checked 28 N+ areas and 487 metal shapes and found no violation.
@@ -296,4 +335,4 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 
 ## Open items
 
-signoff/pending lists what is not met or not built: the datasheet, the quadrature version, and the iip3 case at ff_cold_wcs that the bench refuses. The model's long blocker-sweep records (`make records`) are not built yet either. doc/design_review.rst keeps the review's findings and the test or run that covers each. doc/failures.md keeps each design failure met on the way, and the known weakness of the injected share at ss_cold.
+signoff/pending lists what is not met or not built: the datasheet, the quadrature version, and the iip3 case at ff_cold_wcs that the bench refuses. The datasheet's plots and the CSV files they come from are built, and the SFDR records run on the model fitted at tt alone. doc/design_review.rst keeps the review's findings and the test or run that covers each. doc/failures.md keeps each design failure met on the way, and the known weakness of the injected share at ss_cold.
