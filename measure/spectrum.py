@@ -56,6 +56,27 @@ def lines(time, values, start, window, frequencies, points=None):
     return _peak(transform[bins], bins, points)
 
 
+def phasors(time, values, start, window, frequencies, points=None):
+    """Complex peak amplitudes of the given frequencies, as cosines from the window's start."""
+    frequencies = numpy.atleast_1d(numpy.asarray(frequencies, dtype=numpy.float64))
+    if frequencies.ndim != 1 or frequencies.size == 0:
+        raise ValueError("give at least one frequency as a flat list")
+    bins = _bins(frequencies, window)
+    if points is None:
+        points = default_points(window, frequencies.max())
+    points = int(points)
+    for frequency, index in zip(frequencies, bins):
+        if 2 * index >= points:
+            raise ValueError(
+                f"{frequency:.6g} Hz is not below the Nyquist frequency of {points} points over {window:.6g} s"
+            )
+
+    # Transform the resample and keep the sign of each bin's phase
+    _, resampled = uniform(time, values, start, start + window, points)
+    transform = numpy.fft.rfft(resampled)[bins]
+    return transform * (_peak(transform, bins, points) / numpy.where(transform == 0, 1, numpy.abs(transform)))
+
+
 def spectrum(time, values, start, window, points=None):
     """Frequencies and peak amplitudes of every bin up to Nyquist, DC as the mean."""
     if points is None:

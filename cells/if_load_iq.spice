@@ -1,0 +1,46 @@
+* Quadrature IF load
+
+* The if_load of the mixer for one channel of the quadrature version. Each
+* node takes the transconductor current for a quarter of the LO period twice,
+* so it carries half the mixer's DC current, and RL can double at the same
+* VRL. A 25 % commutation gives (4/pi) sin(pi/4) of the fundamental, 3 dB
+* below the mixer's, and the doubled RL gains 6 dB. The injection and its loop
+* gain are therefore cut so that (1 - alpha)(1 - L) rises from 0.57 to about
+* 0.81, which brings the node gain back to the mixer's window.
+.subckt if_load_iq x y v_inj vdd vss
+
+* Load resistors, 0.73 kohm for VRL 0.25 V at the 0.34 mA they carry, which
+* is half the core current less the injection plus one gate network's current
+xload_x vdd x vss rppd w=4u l=11u b=0
+xload_y vdd y vss rppd w=4u l=11u b=0
+
+* Injectors, 48 uA each (alpha 0.13 of the node's 0.37 mA) at the mixer's
+* current density, so v_inj serves both loads; a fifth of the mixer's 225 um
+* at gm/ID 14, L 0.5 um
+xinject_x x gate_x vdd vdd sg13_lv_pmos w=45u l=0.5u ng=9 as=9.3p ad=9.3p ps=53.72u pd=53.72u
+xinject_y y gate_y vdd vdd sg13_lv_pmos w=45u l=0.5u ng=9 as=9.3p ad=9.3p ps=53.72u pd=53.72u
+
+* Gate networks, RB 2.7 kohm and RC 15.2 kohm keep k 0.15 at half the mixer's
+* current, so the four networks of two loads draw what the mixer's two do from
+* v_inj. gmp Rnode is about 0.47, so L is about 0.07.
+xrb_x v_inj gate_x vss rppd w=1u l=10.2u b=0
+xrc_x gate_x y vss rppd w=1u l=59u b=0
+xrb_y v_inj gate_y vss rppd w=1u l=10.2u b=0
+xrc_y gate_y x vss rppd w=1u l=59u b=0
+
+* Limiters, anti-parallel diodes that stay off below one threshold across x-y
+xclamp_x x x y vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xclamp_y y y x vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Pole capacitors, 0.87 pF from each node to vss
+* Each node carries a common-mode pulse of the transconductor current at
+* 4.8 GHz, which a capacitor across x-y would leave unfiltered. Two of these
+* equal 0.43 pF across x-y for the differential IF, a pole near 230 MHz
+* with the 1.57 kohm differential load.
+xpole_x x vss cap_cmim w=24u l=24u
+xpole_y y vss cap_cmim w=24u l=24u
+
+* Wire loads, estimated
+xwire_x x vss cparasitic c=20f
+xwire_y y vss cparasitic c=20f
+.ends if_load_iq

@@ -1,0 +1,42 @@
+* Quadrature LO generator
+
+* Four 25 % phases at 2.4 GHz for two quads. With i and q the limited I and Q
+* phases (q leads i by 90 degrees), i.q drives the I quad's gate_p, the
+* complementary ib.qb its gate_n, ib.q the Q quad's gate_p and i.qb its
+* gate_n, so the Q channel's LO leads the I channel's by 90 degrees.
+.subckt lo_quadrature lo_p lo_n gate_ip gate_in gate_qp gate_qn v_locm vdd vss
+
+* Split the LO into I and Q
+xpolyphase lo_p lo_n i_p i_n q_p q_n vss polyphase
+
+* Limit each phase
+* A limiter inverts, so the chain from i_p gives ib.
+xlimit_ip i_p ib vdd vss lo_limiter
+xlimit_in i_n i vdd vss lo_limiter
+xlimit_qp q_p qb vdd vss lo_limiter
+xlimit_qn q_n q vdd vss lo_limiter
+
+* Gate the quarter phases
+* Each pulse starts on the NAND input nearer its output and ends on the other,
+* so every gate switches through the same path and the four widths match.
+xphase_ip i q gate_ip v_gate vdd vss phase_gate
+xphase_in ib qb gate_in v_gate vdd vss phase_gate
+xphase_qp q ib gate_qp v_gate vdd vss phase_gate
+xphase_qn qb i gate_qn v_gate vdd vss phase_gate
+
+* Set the gate level below v_locm
+* A 25 % pulse of swing S whose mean is held at the feed level rises 0.75 S
+* above it. The 50 % quad gate rises S/2 above v_locm, so the feed level sits
+* S/4 (about 88 mV at tt) below v_locm and the conducting high level stays
+* where the 50 % version has it. The divider draws 4.6 uA from v_locm.
+xlevel_top v_locm v_gate vss rppd w=0.5u l=15u b=0
+xlevel_bottom v_gate vss vss rppd w=0.5u l=188u b=0
+xdecouple v_gate vss cap_cmim w=26u l=26u
+
+* Wire loads, estimated
+xwire_i i vss cparasitic c=10f
+xwire_ib ib vss cparasitic c=10f
+xwire_q q vss cparasitic c=10f
+xwire_qb qb vss cparasitic c=10f
+xwire_gate v_gate vss cparasitic c=10f
+.ends lo_quadrature

@@ -1,0 +1,32 @@
+* Quarter-phase gate
+
+* An AND of two limited LO phases 90 degrees apart, made of a NAND and the
+* inverter that drives a quad gate node through a cap_cmim divider.
+.subckt phase_gate a b gate v_gate vdd vss
+
+* NAND the two phases
+* Series NMOS at twice the inverter width, 16 um each, pull down like the
+* 8 um second limiter stage and drive the 16/32 um driver at fanout 2
+xna nand a stack vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xnb stack b vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xpa nand a vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xpb nand b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xw1 nand vss cparasitic c=3f
+
+* Drive the divider
+* 16/32 um as in lo_buffer's third stage
+xn2 drive nand vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xp2 drive nand vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+xw2 drive vss cparasitic c=5f
+
+* Divide onto the quad gate node
+* 118 fF series and 177 fF shunt with 131 fF of quad gate give 0.35 V peak
+* to peak, the swing of lo_buffer
+xcs drive gate cap_cmim w=8.8u l=8.8u
+xcsh gate vss cap_cmim w=10.8u l=10.8u
+xwg gate vss cparasitic c=5f
+
+* Set the gate level
+* 20 kohm, about 8 ns with the divider
+xrg v_gate gate vss rppd w=0.5u l=39u b=0
+.ends phase_gate
