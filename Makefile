@@ -59,6 +59,20 @@ signoff:
 	  signoff run $$configuration || exit 1; \
 	done
 
+# Benches of the quadrature version, run at the typical corner by make sim-quadrature
+QUADRATURE_BENCHES := gain iip3 p1db loopgain startup invariants
+
+.PHONY: sim-quadrature
+
+# Run every quadrature bench at the typical corner and print its figures and time
+sim-quadrature:
+	@for bench in $(QUADRATURE_BENCHES); do \
+	  echo "== $$bench"; \
+	  start=$$(date +%s); \
+	  signoff sim signoff/quadrature.toml $$bench --corner tt --out build/sim/quadrature || exit 1; \
+	  echo "$$bench took $$(( $$(date +%s) - start )) s at tt"; \
+	done
+
 # Run every bench once at the crossings, outside CI, into doc/crossings.md's table
 .PHONY: crossings
 crossings: layout

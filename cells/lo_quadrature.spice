@@ -31,7 +31,10 @@ xphase_qn qb i gate_qn v_gate vdd vss phase_gate
 * where the 50 % version has it. The divider draws 4.6 uA from v_locm.
 xlevel_top v_locm v_gate vss rppd w=0.5u l=15u b=0
 xlevel_bottom v_gate vss vss rppd w=0.5u l=188u b=0
-xdecouple v_gate vss cap_cmim w=26u l=26u
+* The four feeds return the gates' kick at the LO's start through the
+* divider, so a small decoupling capacitor keeps that slow mode near 15 ns.
+* The four pulses add to a nearly constant current, so v_gate needs little.
+xdecouple v_gate vss cap_cmim w=10.8u l=10.8u
 
 * Wire loads, estimated
 xwire_i i vss cparasitic c=10f

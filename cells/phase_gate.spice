@@ -27,6 +27,8 @@ xcsh gate vss cap_cmim w=10.8u l=10.8u
 xwg gate vss cparasitic c=5f
 
 * Set the gate level
-* 20 kohm, about 8 ns with the divider
-xrg v_gate gate vss rppd w=0.5u l=39u b=0
+* 10 kohm, about 4 ns with the divider. The feed must be this fast because
+* the drive's mean falls from mid-rail at the operating point to a quarter of
+* the supply once the LO runs, which kicks the gate node down by about 80 mV.
+xrg v_gate gate vss rppd w=0.5u l=19.3u b=0
 .ends phase_gate

@@ -5,7 +5,7 @@ import math
 import numpy
 import pytest
 
-from measure.spectrum import default_points, lines, spectrum, uniform
+from measure.spectrum import default_points, lines, phasors, spectrum, uniform
 
 STOP = 260e-9
 START = 37e-9
@@ -134,3 +134,39 @@ def test_uniform_window_outside_the_record_raises(start, stop):
     with pytest.raises(ValueError) as caught:
         uniform(time, numpy.ones(11), start, stop, 16)
     print(f"{start:.3g} s to {stop:.3g} s: {caught.value}")
+
+
+def test_phasors_give_amplitude_and_phase(record_time):
+    phases = numpy.array([0.7, -2.0, 1.1, 3.0])
+    values = tone_record(record_time, phases)
+
+    # Take the phase from the window's start
+    found = phasors(record_time, values, START, WINDOW, list(TONES))
+    expected = [
+        amplitude * numpy.exp(1j * (phase + 2 * math.pi * frequency * START))
+        for (frequency, amplitude), phase in zip(TONES.items(), phases)
+    ]
+    errors = numpy.abs(found - numpy.array(expected)) / numpy.array(list(TONES.values()))
+    print(f"phasor errors relative to each amplitude: {numpy.array2string(errors, precision=2)}")
+    assert numpy.all(errors < 2e-3)
+
+
+def test_phasors_tell_a_lead_from_a_lag(record_time):
+    # Two 20 MHz records 90 degrees apart, given in both orders
+    leading = 0.3 * numpy.cos(2 * math.pi * 20e6 * record_time + math.pi / 2)
+    lagging = 0.2 * numpy.cos(2 * math.pi * 20e6 * record_time)
+    first = phasors(record_time, leading, 0.0, 50e-9, [20e6])[0]
+    second = phasors(record_time, lagging, 0.0, 50e-9, [20e6])[0]
+    assert math.degrees(numpy.angle(first / second)) == pytest.approx(90.0, abs=0.05)
+    assert math.degrees(numpy.angle(second / first)) == pytest.approx(-90.0, abs=0.05)
+    assert abs(first) / abs(second) == pytest.approx(1.5, rel=1e-3)
+    print("a 90 degree lead and lag keep their signs")
+
+
+def test_phasors_refuse_a_window_outside_the_record(record_time):
+    values = tone_record(record_time, numpy.zeros(len(TONES)))
+    with pytest.raises(ValueError, match="not inside the record"):
+        phasors(record_time, values, 100e-9, WINDOW, [20e6])
+    with pytest.raises(ValueError, match="not a multiple"):
+        phasors(record_time, values, START, WINDOW, [21e6])
+    print("a window past the record and an off-grid line raise")

@@ -1,0 +1,39 @@
+startup: bias settling after a 10 us supply ramp
+
+* Take the levels above the leaf cells
+.include cells/lo_quadrature.spice
+.include cells/mixer_iq.spice
+
+* Mixer with a baseband filter load on each channel
+xdut rf_p rf_n lo_p lo_n if_i_p if_i_n if_q_p if_q_n ibias vdd 0 mixer_iq
+rload_i if_i_p if_i_n 10k
+cload_i if_i_p if_i_n 1p
+rload_q if_q_p if_q_n 10k
+cload_q if_q_p if_q_n 1p
+
+* Supply and reference current ramp together over 10 us
+vdd vdd 0 pwl(0 0 10u {vdd})
+ibias vdd ibias pwl(0 0 10u 50u)
+
+* LO switched on at the ramp's end, from zero phase
+vlo_p lo_source_p 0 sin(0 0.4472 2.4g 10u)
+vlo_n lo_source_n 0 sin(0 -0.4472 2.4g 10u)
+rlo_p lo_source_p lo_p 50
+rlo_n lo_source_n lo_n 50
+
+* RF terminated, no signal
+rrf_p rf_p 0 50
+rrf_n rf_n 0 50
+
+.option method=gear reltol=1e-4
+.control
+set filetype=binary
+save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vdd) v(xdut.vb_rf) v(xdut.v_inj) v(xdut.v_locm) v(xdut.xlo.v_gate)
+
+* Keep the step coarse on the ramp; the LO's own error control sets it after
+* The record ends 0.6 us after the ramp, so a settling time is shown only
+* where every quantity then stays within 1 % for the rest of the record.
+tran 1n 10.6u 0 1n
+write startup.raw v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vdd) v(xdut.vb_rf) v(xdut.v_inj) v(xdut.v_locm) v(xdut.xlo.v_gate)
+.endc
+.end
