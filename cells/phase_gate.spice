@@ -14,9 +14,12 @@ xpb nand b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u p
 xw1 nand vss cparasitic c=3f
 
 * Drive the divider
-* 16/32 um as in lo_buffer's third stage
+* 16 um NMOS as in lo_buffer's third stage. A pulse starts on the rising
+* edge of this stage and the one before it ends on a falling edge, so the
+* PMOS sets the overlap of adjacent phases. At 32 um the overlap was 12 to
+* 29 ps over the corners, and 24 um brings it down to a few ps at ff_cold.
 xn2 drive nand vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-xp2 drive nand vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+xp2 drive nand vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 xw2 drive vss cparasitic c=5f
 
 * Divide onto the quad gate node

@@ -31,9 +31,9 @@ set filetype=binary
 save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vdd) v(xdut.vb_rf) v(xdut.v_inj) v(xdut.v_locm) v(xdut.xlo.v_gate)
 
 * Keep the step coarse on the ramp; the LO's own error control sets it after
-* The record ends 0.6 us after the ramp, so a settling time is shown only
+* The record ends 0.35 us after the ramp, so a settling time is shown only
 * where every quantity then stays within 1 % for the rest of the record.
-tran 1n 10.6u 0 1n
+tran 1n 10.35u 0 1n
 write startup.raw v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vdd) v(xdut.vb_rf) v(xdut.v_inj) v(xdut.v_locm) v(xdut.xlo.v_gate)
 .endc
 .end

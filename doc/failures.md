@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first circuit was brought up, with its cause and its fix. Figures come from `signoff sim signoff/mixer.toml BENCH --corner CORNER` on the schematic unless an entry says otherwise.
+Each entry is a failure met while the first circuit was brought up, with its cause and its fix. Figures come from `signoff sim signoff/mixer.toml BENCH --corner CORNER` on the schematic unless an entry says otherwise, and the quadrature entries from `signoff sim signoff/quadrature.toml BENCH --corner CORNER`.
 
 ## Transconductor current 16% low
 
@@ -33,6 +33,26 @@ Ten fixed seeds at ss_hot gave the saturation margin a spread of 17.6 mV (one si
 ## Quad margin of 9 mV at ss_hot
 
 The v_locm level was an rppd carrying a plain copy of ibias, so v_locm followed the resistor corner. With wcs resistors it sat high and left the conducting quad device 9 mV at ss_hot, and with bcs resistors it sat low and left the transconductors 13 mV at the hot bcs crossing. Feeding the level from the Widlar current made it independent of the resistor corner, but the level then rose about 40 mV from cold to hot, which left the transconductors 15 mV at the cold bcs crossing. A blend of equal shares balanced the temperature and resistor terms, but the hot wcs corner and the cold bcs crossing still needed v_locm within an 11 mV window. The LO swing at the quad gates was therefore cut from 0.21 V to 0.18 V peak at tt by a larger shunt capacitor in the divider, which costs 0.2 dB of gain and gives the quad 25 mV more. Every corner and crossing then kept at least 30 mV (invariants bench on the schematic core, 30.7 mV at the cold bcs crossing the least). With the extracted core, CI's run gave 32.5 mV at ss_hot and 34.5 mV at the cold bcs crossing.
+
+## Quadrature: Q channel 0.9 dB below I
+
+The first quadrature gain run at tt gave 8.83 dB on I and 7.96 dB on Q, and the Q channel's IF nodes sat 21 mV higher. Each I phase began on an edge of i or ib and each Q phase on an edge of q or qb, but the I gates took i on the NAND input next to the output and the Q gates took q on the input next to vss. A pulse that starts on the lower input must first discharge the node between the series devices, so the Q pulses were narrower. The Q gates now take q or qb on the upper input, so every pulse starts on the upper input and ends on the lower one. The next run gave 8.40 dB on both channels.
+
+## Quadrature: limiters short of the rails at ss_hot
+
+With a self-biased stage and one inverter per phase, the gain bench at ss_hot gave 5.89 dB on I and 8.61 dB on Q and a gap of 6.6 ps between adjacent phases. The first stage swung only from 0.28 to 0.87 V at 2.4 GHz and the second from 0.16 to 1.04 V, so the NAND gates cut the quarter phases at levels away from their mid-points, and the I pulses at the quad gates were 101 ps wide against 138 ps for Q. The limiter became three stages, with a second stage as small as the first so that the first swings nearly rail to rail, and every stage at a P/N ratio of 2. The next run at ss_hot gave 7.51 and 8.99 dB, and the rest of the error was the polyphase network's, as the next entry describes.
+
+## Quadrature: I/Q amplitude error of a one-stage RC-CR
+
+A single RC-CR stage keeps I and Q exactly 90 degrees apart, but their amplitudes match only at its centre frequency. At ff_cold, with bcs resistors and capacitors, the I outputs swung 0.216 V peak and the Q outputs 0.178 V. The limiters delayed the smaller signal more, so the i and q edges stood 97.3 ps apart instead of 104.2 ps, and the channels' gains differed by 0.82 dB (1.48 dB at ss_hot). A second stage, a four-phase RC stage at the same frequency, rejects the error's opposite sequence. The gain error then fell to 0.084 dB at ff_cold and 0.114 dB at ss_hot, with a phase error of 0.05 and 0.12 degrees.
+
+## Quadrature: IIP3 refused for the leak
+
+The first IIP3 run at tt took its windows from 150 ns and refused its figure, because the products at −32 dBm per tone (−70.6 dBc) stood only 11.2 dB above the single tone's leak (−81.8 dBc). When the LO starts, the mean of each phase gate's drive falls from mid-rail to a quarter of the supply, which kicks each quad gate node down by about 80 mV. The four 20 kohm gate feeds returned that charge through the v_gate divider and its 1 pF decoupling capacitor with a time constant of about 36 ns, and the divider's current pulled v_locm along. The feeds became 10 kohm and the decoupling capacitor 0.18 pF, which brought the time constant to about 24 ns, and the windows now start at 200 ns. The next run at tt gave a leak margin of 26.9 dB.
+
+## Quadrature: the P1dB staircase ran away
+
+The first P1dB run refused its last window, which held +6.4 dBm instead of −6 dBm. A pwl() in a B source carries its last slope onward, so the amplitude kept rising after the last step. The last level is now repeated at 1 us.
 
 ## Known weakness: injected share and gate-network noise
 
