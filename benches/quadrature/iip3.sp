@@ -20,24 +20,26 @@ rlo_p lo_source_p lo_p 50
 rlo_n lo_source_n lo_n 50
 
 * Tones in three stages of one run
-* From 0 the 2.44 GHz tone alone at -32 dBm, whose window from 200 ns gives
+* From 0 the 2.44 GHz tone alone at -30 dBm, whose window from 200 ns gives
 * the leak into the product bins. At 250 ns the 2.46 GHz tone joins at
-* -32 dBm (window from 275 ns), and at 325 ns both rise to -27 dBm (window
+* -30 dBm (window from 275 ns), and at 325 ns both rise to -25 dBm (window
 * from 350 ns). Each step falls on a whole number of periods of its tone,
 * except the 2.46 GHz step at 325 ns, which falls on a half period and so
-* carries the opposite sign. The -32 dBm half amplitude is 11.233 mV, and the
-* step to -27 dBm adds 8.743 mV.
+* carries the opposite sign. The -30 dBm half amplitude is 14.142 mV, and the
+* step to -25 dBm adds 11.007 mV.
 * The quad gate level settles from the operating point with a time constant
 * of about 24 ns at tt once the LO starts, and the gain drifts with it, so
-* the first window starts at 200 ns.
-vlow_p rf_source_p low_p sin(0 11.233m 2.44g)
-vlow_step_p low_p high_p sin(0 8.743m 2.44g 325n)
-vhigh_p high_p high_step_p sin(0 11.233m 2.46g 250n)
-vhigh_step_p high_step_p 0 sin(0 -8.743m 2.46g 325n)
-vlow_n rf_source_n low_n sin(0 -11.233m 2.44g)
-vlow_step_n low_n high_n sin(0 -8.743m 2.44g 325n)
-vhigh_n high_n high_step_n sin(0 -11.233m 2.46g 250n)
-vhigh_step_n high_step_n 0 sin(0 8.743m 2.46g 325n)
+* the first window starts at 200 ns. After that the single tone's leak stays
+* near -95 dBc of its line in the Q channel at ff_cold, so the tones are 2 dB
+* above the mixer's to keep the products 20 dB clear of it.
+vlow_p rf_source_p low_p sin(0 14.142m 2.44g)
+vlow_step_p low_p high_p sin(0 11.007m 2.44g 325n)
+vhigh_p high_p high_step_p sin(0 14.142m 2.46g 250n)
+vhigh_step_p high_step_p 0 sin(0 -11.007m 2.46g 325n)
+vlow_n rf_source_n low_n sin(0 -14.142m 2.44g)
+vlow_step_n low_n high_n sin(0 -11.007m 2.44g 325n)
+vhigh_n high_n high_step_n sin(0 -14.142m 2.46g 250n)
+vhigh_step_n high_step_n 0 sin(0 11.007m 2.46g 325n)
 rrf_p rf_source_p rf_p 50
 rrf_n rf_source_n rf_n 50
 

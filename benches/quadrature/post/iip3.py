@@ -9,7 +9,7 @@ import common  # noqa: E402
 from measure import figures  # noqa: E402
 
 # Stages of the run: the single tone, then two tones at each level
-LOW_LEVEL, HIGH_LEVEL = -32, -27
+LOW_LEVEL, HIGH_LEVEL = -30, -25
 SINGLE, LOW, HIGH = 200e-9, 275e-9, 350e-9
 
 # Read the run

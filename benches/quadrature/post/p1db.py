@@ -9,7 +9,7 @@ from measure import figures  # noqa: E402
 
 # Levels of the deck's staircase and the start of each window
 REFERENCE = -30
-STEPS = [-14, -12, -10, -9, -8, -7, -6]
+STEPS = [-14, -11, -9, -8, -7, -6]
 WINDOWS = [60e-9] + [115e-9 + 55e-9 * index for index in range(len(STEPS))]
 LEVELS = [REFERENCE] + STEPS
 
