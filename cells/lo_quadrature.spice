@@ -25,15 +25,19 @@ xphase_qp q ib gate_qp v_gate vdd vss phase_gate
 xphase_qn qb i gate_qn v_gate vdd vss phase_gate
 
 * Set the gate level below v_locm
-* A 25 % pulse of swing S whose mean is held at the feed level rises 0.75 S
-* above it. The 50 % quad gate rises S/2 above v_locm, so the feed level sits
-* S/4 (about 88 mV at tt) below v_locm and the conducting high level stays
-* where the 50 % version has it. The divider draws 4.6 uA from v_locm.
+* A 25 % pulse of swing S whose mean is held at the feed level rises about
+* 0.7 S above it, against S/2 for the mixer's gate around v_locm. The
+* divider (7.7 kohm over 96 kohm, 8.5 uA from v_locm) sets the feed 65 mV
+* below v_locm at tt, so the conducting gate reaches v_locm + 0.19 V, the
+* mixer's high level, and the gates hand over near v_locm.
 xlevel_top v_locm v_gate vss rppd w=0.5u l=15u b=0
 xlevel_bottom v_gate vss vss rppd w=0.5u l=188u b=0
+
+* Decouple the level
 * The four feeds return the gates' kick at the LO's start through the
-* divider, so a small decoupling capacitor keeps that slow mode near 15 ns.
-* The four pulses add to a nearly constant current, so v_gate needs little.
+* divider and v_locm, with a time constant of about 24 ns at tt, so the
+* decoupling capacitor is kept small. The four pulses add to a nearly
+* constant current, so v_gate needs little.
 xdecouple v_gate vss cap_cmim w=10.8u l=10.8u
 
 * Wire loads, estimated

@@ -17,7 +17,7 @@ xw1 nand vss cparasitic c=3f
 * 16 um NMOS as in lo_buffer's third stage. A pulse starts on the rising
 * edge of this stage and the one before it ends on a falling edge, so the
 * PMOS sets the overlap of adjacent phases. At 32 um the overlap was 12 to
-* 29 ps over the corners, and 24 um brings it down to a few ps at ff_cold.
+* 29 ps over the corners, and at 24 um it is 7 to 22 ps.
 xn2 drive nand vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 xp2 drive nand vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 xw2 drive vss cparasitic c=5f

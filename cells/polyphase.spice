@@ -6,7 +6,8 @@
 * corner leaves an amplitude error that the limiters would turn into a skew
 * between the I and Q edges. The second stage, a four-phase RC stage at the
 * same frequency, passes the wanted sequence and rejects the error's opposite
-* sequence by (1 - w R C)/(1 + w R C), which cuts a 20 % corner's error by 9.
+* sequence by (1 - w R C)/(1 + w R C), which cuts a 20 % corner's error by
+* about 10.
 .subckt polyphase lo_p lo_n i_p i_n q_p q_n vss
 
 * Couple the LO into the network

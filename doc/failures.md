@@ -54,6 +54,14 @@ The first IIP3 run at tt took its windows from 150 ns and refused its figure, be
 
 The first P1dB run refused its last window, which held +6.4 dBm instead of −6 dBm. A pwl() in a B source carries its last slope onward, so the amplitude kept rising after the last step. The last level is now repeated at 1 us.
 
+## Quadrature: IIP3 refused at ff_cold
+
+The first whole run of signoff/quadrature.toml refused the IIP3 figure at ff_cold. The Q channel's products at −32 dBm per tone (−73.8 dBc) stood only 19.8 dB above the single tone's leak (−93.6 dBc), against 35.8 dB in the I channel. In that run the Q channel's leak stayed between −94 and −97 dBc from 150 to 250 ns instead of falling with the gate level's drift, so later windows would not have helped. The tones were raised by 2 dB to −30 and −25 dBm, which raises the products by 4 dB against their lines. The next run at ff_cold gave leak margins of 30.1 dB (I) and 37.7 dB (Q) and IM3 slopes of 3.12 to 3.20.
+
+## Quadrature: P1dB past its time limit
+
+In the same run the P1dB bench did not finish within 12 minutes at tt and ff_cold, with eight of its runs in parallel on a machine that other simulations shared. The staircase was cut from seven steps to six (−14, −11, −9, −8, −7 and −6 dBm, 440 ns in all), and the bench's limit was raised to 20 minutes.
+
 ## Known weakness: injected share and gate-network noise
 
 The injected share falls from about 0.31 at tt to 0.14 at ss_cold (injector 101 uA against 229 uA at the crossing operating point). Each injector gate sits k·(VSG − VRL) above v_inj, and the PMOS replica that sets v_inj does not see that offset, which costs more current in moderate inversion when cold. The IF DC level still holds, since RL then carries the difference, but gain spread grows. The RB resistors also carry about 40% of the output noise in the .noise estimate. Neither was repaired. A replica that copies the divider offset, or a smaller k with a larger injector, would address both and is left open.
