@@ -154,3 +154,39 @@ def test_phasors_of_two_tones_in_both_orders():
     assert forward[0] == pytest.approx(backward[1])
     assert abs(forward[1]) == pytest.approx(0.1, rel=1e-3)
     assert cmath.phase(forward[0]) == pytest.approx(-1.0, abs=2e-3)
+
+
+def test_phasors_give_amplitude_and_phase(record_time):
+    phases = numpy.array([0.7, -2.0, 1.1, 3.0])
+    values = tone_record(record_time, phases)
+
+    # Refer each phase to time zero
+    found = phasors(record_time, values, START, WINDOW, list(TONES))
+    expected = [
+        amplitude * numpy.exp(1j * phase)
+        for (frequency, amplitude), phase in zip(TONES.items(), phases)
+    ]
+    errors = numpy.abs(found - numpy.array(expected)) / numpy.array(list(TONES.values()))
+    print(f"phasor errors relative to each amplitude: {numpy.array2string(errors, precision=2)}")
+    assert numpy.all(errors < 2e-3)
+
+
+def test_phasors_tell_a_lead_from_a_lag(record_time):
+    # Two 20 MHz records 90 degrees apart, given in both orders
+    leading = 0.3 * numpy.cos(2 * math.pi * 20e6 * record_time + math.pi / 2)
+    lagging = 0.2 * numpy.cos(2 * math.pi * 20e6 * record_time)
+    first = phasors(record_time, leading, 0.0, 50e-9, [20e6])[0]
+    second = phasors(record_time, lagging, 0.0, 50e-9, [20e6])[0]
+    assert math.degrees(numpy.angle(first / second)) == pytest.approx(90.0, abs=0.05)
+    assert math.degrees(numpy.angle(second / first)) == pytest.approx(-90.0, abs=0.05)
+    assert abs(first) / abs(second) == pytest.approx(1.5, rel=1e-3)
+    print("a 90 degree lead and lag keep their signs")
+
+
+def test_phasors_refuse_a_window_outside_the_record(record_time):
+    values = tone_record(record_time, numpy.zeros(len(TONES)))
+    with pytest.raises(ValueError, match="not inside the record"):
+        phasors(record_time, values, 100e-9, WINDOW, [20e6])
+    with pytest.raises(ValueError, match="not a multiple"):
+        phasors(record_time, values, START, WINDOW, [21e6])
+    print("a window past the record and an off-grid line raise")
