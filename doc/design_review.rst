@@ -195,7 +195,7 @@ Review of the later work
 
 The plan's layout, model and quadrature sections were reviewed before that
 work began. L1 to L6 are its findings. L2 and L4 concern the model, and L3
-the quadrature version, which is not built yet.
+the quadrature version.
 
 .. list-table::
    :header-rows: 1
@@ -227,9 +227,13 @@ the quadrature version, which is not built yet.
        puts a 4.8 GHz common-mode pulse on each node and lifts the gate
        high level.
      - Blocks the quadrature version.
-     - Node gain budgeted back into the window, pole capacitance to vss,
-       gate bias from the conducting level.
-     - Waits for the quadrature version (signoff/pending).
+     - Node gain budgeted back into the window by raising (1 - alpha)(1 - L)
+       to about 0.8, 0.87 pF from each IF node to vss, and the quad gate
+       feed 65 mV below v_locm so that the conducting gate reaches the
+       mixer's level.
+     - signoff/quadrature.toml holds gain, iip3, p1db, power, loop_gain,
+       settle, saturation and no_latch rows with the specification's limits
+       at the four corners.
    * - L4
      - The inverter chain delays the gate crossings by 40 to 67 degrees, so
        a model without an LO phase gets the leakage DC wrong.
