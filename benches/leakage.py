@@ -158,7 +158,7 @@ Each case has the wanted tone at {WANTED_DBM} dBm and 2.42 GHz, and the leakage 
 
 The largest difference in desensitisation is {worst:.2f} dB, against an aim of 1 dB.
 
-The IF DC at a lag φ is −K cos(φ − θ). This table gives θ and K as the two lags of each level imply them, beside the model's fitted theta_deg of {parameters["theta_deg"]:.1f}°.
+The IF DC at a lag φ is −K cos(φ − θ). This table gives θ and K as the two lags of each level imply them. The model's fitted card puts θ at theta_deg less theta_rf_deg, {parameters["theta_deg"]:.1f}° less {parameters["theta_rf_deg"]:.1f}°, which is {parameters["theta_deg"] - parameters["theta_rf_deg"]:.1f}°.
 
 | leakage (dBm) | θ, transistors (°) | θ, model (°) | K, transistors (mV) | K, model (mV) |
 |---|---|---|---|---|

@@ -16,6 +16,10 @@ from measure import figures, fitting, netlist, spectrum
 HELD_RUNS = (("reference", -30, 0), ("strong_rf", -16, 0), ("weak_lo", -30, -12))
 HELD_START = 60e-9
 
+# RF levels of the free-node runs in dBm, the second near the transistors'
+# P1dB at the four corners
+FREE_RUNS = (("reference", -30), ("strong_rf", -9))
+
 # Frequencies of the small-signal fits
 RF_PORT_FREQUENCY = 2.42e9
 LO_PORT_FREQUENCY = 2.4e9
@@ -162,8 +166,16 @@ def held_lines(plot):
     gate = phasor(plot["gate_p"] - plot["gate_n"], model_deck.LO_FREQUENCY)
 
     # Take the differential half of the held currents
-    current = abs(phasor((plot["i(vhold_x)"] - plot["i(vhold_y)"]) / 2, model_deck.IF_FREQUENCY))
-    return {"rf": rf, "lo": lo, "gate": gate, "current": current}
+    rf_phasor = phasor((plot["rf_p"] - plot["rf_n"]) / 2, model_deck.RF_FREQUENCY)
+    current_phasor = phasor((plot["i(vhold_x)"] - plot["i(vhold_y)"]) / 2, model_deck.IF_FREQUENCY)
+    return {
+        "rf": abs(rf_phasor),
+        "lo": lo,
+        "gate": gate,
+        "current": abs(current_phasor),
+        "rf_phasor": rf_phasor,
+        "current_phasor": current_phasor,
+    }
 
 
 held = {name: held_lines(plot) for (name, _, _), plot in zip(HELD_RUNS, plots)}
@@ -192,6 +204,18 @@ except ValueError as error:
 # Take theta from the gate drive against the LO port
 fitted["theta_deg"] = fitting.lag_degrees(reference["lo"], reference["gate"])
 print(f"gate drive {1e3 * abs(reference['gate']) / 2:.1f} mV peak a gate at the fundamental", flush=True)
+
+# Take the rest of the conversion's lag from the IF current's phase
+# The held current's phase against the RF and LO ports holds the whole lag
+# of the conversion, the transconductor, the d_p node and the quad's
+# steering included. What exceeds the gate drive's lag goes on the RF path.
+try:
+    fitted["theta_rf_deg"] = fitting.rf_lag_degrees(
+        reference["rf_phasor"], reference["lo"], reference["current_phasor"], fitted["theta_deg"]
+    )
+except ValueError as error:
+    sys.exit(f"cannot fit theta_rf_deg: {error}")
+print(f"conversion lags {fitted['theta_deg'] - fitted['theta_rf_deg']:.2f} degrees net at the ports", flush=True)
 
 
 # Measure the IF node with the injection loop closed, the quad held at each offset
@@ -285,6 +309,66 @@ try:
     fitted["v_lim"] = fitting.soft_limit(sweep["x"] - sweep["y"], sweep["i(bx)"], fitted["r_eff"])
 except ValueError as error:
     sys.exit(f"cannot fit v_lim: {error}")
+
+
+# Run the core with x and y free, at a low and a high RF level
+# The node compresses more than the held core and the limiters explain, by
+# the injection pair and the load. A current driven across x-y with the RF
+# off compresses the node more than the RF does at the same swing, so the
+# fit drives the node through the core as the mixer does. The followers,
+# which compress by a few hundredths of a dB there, are left out.
+print("step 3b: core with x and y free, two transients", flush=True)
+steps = []
+for name, rf_dbm in FREE_RUNS:
+    steps.append(f"alterparam rf_half = {model_deck.half_amplitude(rf_dbm):.6g}")
+    steps.append("reset")
+    steps.append("tran 5p 110n 0 5p")
+    steps.append("write free.raw v(rf_p) v(rf_n) v(x) v(y)")
+    steps.append(f'echo "free run {name} done"')
+free_control = "\n".join(steps)
+deck = f"""model: core with x and y free
+{includes}
+xbias ibias vb_rf v_inj v_locm vb_sf vdd 0 bias
+xlo lo_p lo_n gate_p gate_n v_locm vdd 0 lo_buffer
+xcore rf_p rf_n gate_p gate_n x y vb_rf v_inj vdd 0 core
+vdd vdd 0 {{vdd}}
+ibias vdd ibias 50u
+.param rf_half=0.01
+vlo_p lo_source_p 0 sin(0 {model_deck.half_amplitude(0):.6g} {model_deck.LO_FREQUENCY:g})
+vlo_n lo_source_n 0 sin(0 {-model_deck.half_amplitude(0):.6g} {model_deck.LO_FREQUENCY:g})
+rlo_p lo_source_p lo_p 50
+rlo_n lo_source_n lo_n 50
+vrf_p rf_source_p 0 sin(0 {{rf_half}} {model_deck.RF_FREQUENCY:g})
+vrf_n rf_source_n 0 sin(0 {{-rf_half}} {model_deck.RF_FREQUENCY:g})
+rrf_p rf_source_p rf_p 50
+rrf_n rf_source_n rf_n 50
+.option method=gear reltol=1e-4
+.control
+set filetype=binary
+set appendwrite
+save v(rf_p) v(rf_n) v(x) v(y)
+{free_control}
+.endc
+.end
+"""
+run.ngspice("free.sp", deck)
+free = []
+for (name, rf_dbm), plot in zip(FREE_RUNS, model_deck.read_plots(run, "free.raw", len(FREE_RUNS))):
+    rf = model_deck.line(plot, (plot["rf_p"] - plot["rf_n"]) / 2, model_deck.RF_FREQUENCY, HELD_START)
+    node = model_deck.line(plot, plot["x"] - plot["y"], model_deck.IF_FREQUENCY, HELD_START)
+    free.append((rf, node))
+    print(f"free {name}: RF {1e3 * rf:.3f} mV, x-y {1e3 * node:.2f} mV", flush=True)
+
+# Fit v_5 to the rest of the compression at the high level
+# The low level's node amplitude, scaled by the RF and by the core's cubic
+# term, is what the high level would give without the node's compression.
+(rf_low, node_low), (rf_high, node_high) = free
+linear = node_low * fitting.cubic_fundamental(rf_high, fitted["v_3"]) / fitting.cubic_fundamental(rf_low, fitted["v_3"])
+try:
+    fitted["v_5"] = fitting.fifth_order_voltage(linear, node_high, fitted["v_lim"])
+except ValueError as error:
+    sys.exit(f"cannot fit v_5: {error}")
+print(f"node compressed {20 * math.log10(linear / node_high):.3f} dB at {1e3 * node_high:.1f} mV", flush=True)
 
 
 # Measure the followers into their load, then their output impedance

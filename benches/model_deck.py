@@ -23,6 +23,8 @@ PARAMETERS = (
     "a_sf",
     "r_out",
     "v_if_dc",
+    "theta_rf_deg",
+    "v_5",
 )
 OSDI = os.path.join(command.ROOT, "build", "model", "mixer.osdi")
 SOURCE = os.path.join(command.ROOT, "model", "mixer.va")

@@ -116,3 +116,65 @@ def soft_limit(voltages, currents, resistance):
     share = -excess[index] / (excess[index + 1] - excess[index])
     half_slope = middles[index] + share * (middles[index + 1] - middles[index])
     return float(math.sqrt(2) * half_slope)
+
+
+def rf_lag_degrees(rf, lo, current, gate_lag):
+    """Lag of the conversion beyond the gate drive's, from one held-node run.
+
+    rf and lo are the port phasors, current the IF phasor that the held
+    sources carry, which is the quad's draw with its sign turned, and
+    gate_lag the gate drive's lag behind the LO port in degrees. The model
+    draws g_c v_d tanh(v_lo,d / v_sw), whose IF phase is the RF's less its
+    lag less the LO's plus the gate lag, so the held current is 180 degrees
+    from that.
+    """
+    if not abs(rf) > 0 or not abs(lo) > 0 or not abs(current) > 0:
+        raise ValueError("the RF, LO and IF phasors must not be zero")
+    conversion = math.degrees(numpy.angle(rf) - numpy.angle(lo) - numpy.angle(current))
+    lag = (conversion + gate_lag - 180) % 360
+    if not lag < 180:
+        raise ValueError(f"the conversion leads the gate drive by {360 - lag:.2f} degrees, which an all-pass cannot give")
+    return float(lag)
+
+
+def node_readout_fundamental(linear_amplitude, v_lim, v_5):
+    """Fundamental of v_lim tanh(v / v_lim) where v (1 + (v / v_5)^4) = linear_amplitude cos wt.
+
+    The IF node is solved point by point, so its capacitance is left out,
+    which holds well below the node's pole.
+    """
+    phase = 2 * math.pi * numpy.arange(PERIOD_POINTS) / PERIOD_POINTS
+    drive = linear_amplitude * numpy.cos(phase)
+
+    # Solve the quintic by bisection, monotonic in v
+    low = -numpy.abs(drive)
+    high = numpy.abs(drive)
+    for _ in range(80):
+        middle = (low + high) / 2
+        above = middle * (1 + (middle / v_5) ** 4) > drive
+        high = numpy.where(above, middle, high)
+        low = numpy.where(above, low, middle)
+    node = (low + high) / 2
+    return float(2 * numpy.mean(v_lim * numpy.tanh(node / v_lim) * numpy.cos(phase)))
+
+
+def fifth_order_voltage(linear_amplitude, amplitude, v_lim):
+    """v_5 that, with the tanh of v_lim, compresses the node as measured.
+
+    linear_amplitude is the node's fundamental that the small-signal
+    impedance predicts for the drive, amplitude the one measured.
+    """
+    if not 0 < amplitude < linear_amplitude:
+        raise ValueError(f"the node amplitude {amplitude!r} V is not compressed below {linear_amplitude!r} V")
+    if node_readout_fundamental(linear_amplitude, v_lim, 1e6) <= amplitude:
+        raise ValueError(f"the tanh of v_lim {v_lim:.4g} V alone compresses the node more than measured")
+
+    # Bisect on the log of v_5, the compression falls as v_5 rises
+    low, high = 1e-3 * linear_amplitude, 1e4 * linear_amplitude
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if node_readout_fundamental(linear_amplitude, v_lim, middle) > amplitude:
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high)

@@ -9,8 +9,11 @@ import pytest
 from measure.fitting import (
     commutation_fundamental,
     conversion_transconductance,
+    fifth_order_voltage,
     lag_degrees,
+    node_readout_fundamental,
     parallel_rc,
+    rf_lag_degrees,
     soft_limit,
     switching_voltage,
     third_order_voltage,
@@ -104,3 +107,48 @@ def test_soft_limit_refuses_a_weak_device():
     voltages = numpy.linspace(0, 1, 101)
     with pytest.raises(ValueError):
         soft_limit(voltages, 1e-6 * voltages, 1e3)
+
+
+def held_phasors(rf_lag, gate_lag):
+    # Mix a delayed RF with a delayed LO and turn the sign as the held sources do
+    time = numpy.arange(8193) * (50e-9 / 8192)
+    rf = 0.01 * numpy.cos(2 * math.pi * 2.42e9 * time + 0.3)
+    lo = 0.4 * numpy.cos(2 * math.pi * 2.4e9 * time - 0.7)
+    delayed_rf = 0.01 * numpy.cos(2 * math.pi * 2.42e9 * time + 0.3 - math.radians(rf_lag))
+    gate = numpy.tanh(0.4 * numpy.cos(2 * math.pi * 2.4e9 * time - 0.7 - math.radians(gate_lag)) / V_SW)
+    current = -G_C * delayed_rf * gate
+
+    def phasor(values, frequency):
+        return complex(phasors(time, values, 0, 50e-9, [frequency], points=8192)[0])
+
+    return phasor(rf, 2.42e9), phasor(lo, 2.4e9), phasor(current, 20e6)
+
+
+def test_rf_lag_of_a_known_mixer():
+    for rf_lag, gate_lag in ((14, 115), (5, 60), (40, 250)):
+        rf, lo, current = held_phasors(rf_lag, gate_lag)
+        assert rf_lag_degrees(rf, lo, current, gate_lag) == pytest.approx(rf_lag, abs=0.05)
+
+
+def test_rf_lag_refuses_a_lead():
+    rf, lo, current = held_phasors(-20, 115)
+    with pytest.raises(ValueError):
+        rf_lag_degrees(rf, lo, current, 115)
+
+
+def test_node_readout_limits():
+    # A far v_5 and v_lim leave the node linear, and the tanh alone follows its series
+    assert node_readout_fundamental(0.3, 1e3, 1e6) == pytest.approx(0.3, rel=1e-6)
+    assert node_readout_fundamental(0.3, 1.0, 1e6) == pytest.approx(0.3 * (1 - 0.3**2 / 4), rel=2e-3)
+
+
+def test_fifth_order_voltage_round_trip():
+    amplitude = node_readout_fundamental(0.55, 1.2, 0.9)
+    assert fifth_order_voltage(0.55, amplitude, 1.2) == pytest.approx(0.9, rel=1e-4)
+
+
+def test_fifth_order_voltage_refuses_what_the_tanh_explains():
+    with pytest.raises(ValueError):
+        fifth_order_voltage(0.55, 0.549, 1.2)
+    with pytest.raises(ValueError):
+        fifth_order_voltage(0.55, 0.56, 1.2)
