@@ -20,6 +20,9 @@ HELD_START = 60e-9
 # P1dB at the four corners
 FREE_RUNS = (("reference", -30), ("strong_rf", -9))
 
+# v_5 that leaves the fifth-order term out, the model's default
+NO_FIFTH_ORDER = 1e6
+
 # Frequencies of the small-signal fits
 RF_PORT_FREQUENCY = 2.42e9
 LO_PORT_FREQUENCY = 2.4e9
@@ -362,13 +365,25 @@ for (name, rf_dbm), plot in zip(FREE_RUNS, model_deck.read_plots(run, "free.raw"
 # Fit v_5 to the rest of the compression at the high level
 # The low level's node amplitude, scaled by the RF and by the core's cubic
 # term, is what the high level would give without the node's compression.
+# Where the limiters' tanh alone compresses the node as much as the core
+# does or more (ss_cold), no fifth-order term can help, and v_5 stays at its
+# default, which leaves the term out.
 (rf_low, node_low), (rf_high, node_high) = free
 linear = node_low * fitting.cubic_fundamental(rf_high, fitted["v_3"]) / fitting.cubic_fundamental(rf_low, fitted["v_3"])
-try:
-    fitted["v_5"] = fitting.fifth_order_voltage(linear, node_high, fitted["v_lim"])
-except ValueError as error:
-    sys.exit(f"cannot fit v_5: {error}")
-print(f"node compressed {20 * math.log10(linear / node_high):.3f} dB at {1e3 * node_high:.1f} mV", flush=True)
+limited = fitting.node_readout_fundamental(linear, fitted["v_lim"], NO_FIFTH_ORDER)
+print(
+    f"node compressed {20 * math.log10(linear / node_high):.3f} dB at {1e3 * node_high:.1f} mV, "
+    f"the tanh of v_lim alone {20 * math.log10(linear / limited):.3f} dB",
+    flush=True,
+)
+if limited <= node_high:
+    fitted["v_5"] = NO_FIFTH_ORDER
+    print(f"v_5 left at {NO_FIFTH_ORDER:g} V, no term, so the model compresses the node more than the core", flush=True)
+else:
+    try:
+        fitted["v_5"] = fitting.fifth_order_voltage(linear, node_high, fitted["v_lim"])
+    except ValueError as error:
+        sys.exit(f"cannot fit v_5: {error}")
 
 
 # Measure the followers into their load, then their output impedance
