@@ -315,11 +315,11 @@ except ValueError as error:
 
 
 # Run the core with x and y free, at a low and a high RF level
-# The node compresses more than the held core and the limiters explain, by
-# the injection pair and the load. A current driven across x-y with the RF
-# off compresses the node more than the RF does at the same swing, so the
-# fit drives the node through the core as the mixer does. The followers,
-# which compress by a few hundredths of a dB there, are left out.
+# The node compresses more than the held core and the limiters explain. A
+# current driven across x-y with the RF off compresses the node more than
+# the RF does at the same swing, so the fit drives the node through the core
+# as the mixer does. The followers, which compress by a few hundredths of a
+# dB there, are left out.
 print("step 3b: core with x and y free, two transients", flush=True)
 steps = []
 for name, rf_dbm in FREE_RUNS:

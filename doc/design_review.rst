@@ -235,9 +235,12 @@ the quadrature version, which is not built yet.
        a model without an LO phase gets the leakage DC wrong.
      - Blocks the model's leakage records.
      - A fitted LO phase in the model, a first-order all-pass built with
-       ddt on an internal node.
-     - tests/test_model.py checks the phase and the cos(phi - theta) law on
-       the model alone, and doc/leakage.md compares the model with the
+       ddt on an internal node. A second all-pass on the RF carries the
+       rest of the conversion's lag, from the transconductor, the d_p node
+       and the quad's steering, which the gate drive's phase leaves out
+       (theta_rf_deg, 13.6 degrees at tt).
+     - tests/test_model.py checks both phases and the cos(phi - theta) law
+       on the model alone, and doc/leakage.md compares the model with the
        transistors under leakage at 0 and 90 degrees.
    * - L5
      - Magic writes one MOS instance a finger (266 in the core), which slows

@@ -12,7 +12,7 @@
 //   theta_deg       LO phase lag of the gate drive at f_lo, 0 to 360 degrees
 //   theta_rf_deg    further lag of the conversion at f_lo, put on the RF path,
 //                   0 to 180 degrees, 0 by default
-//   f_lo            frequency at which the all-pass gives theta_deg, Hz
+//   f_lo            frequency at which the all-passes give their lags, Hz
 //   r_eff, c_if     differential IF node resistance and capacitance
 //   v_lim           soft limit of the IF node, v_lim tanh(v / v_lim), V
 //   v_5             fifth-order voltage of the IF node's conductance,
@@ -94,8 +94,8 @@ module mixer(rf_p, rf_n, lo_p, lo_n, if_p, if_n, vss);
         // Load the IF node
         // The quad draws the converted current out of x, so a positive RF
         // voltage with the LO high pulls the IF node down.
-        // The fifth-order term is the node's own compression, from the
-        // injection pair and the load, beyond the limiters.
+        // The fifth-order term is the node's own compression beyond the
+        // limiters'.
         v_node = V(node);
         square = (v_node / v_5) * (v_node / v_5);
         I(node) <+ v_node * (1 + square * square) / r_eff + c_if * ddt(v_node) + i_conv;

@@ -18,7 +18,7 @@ orrinjectmixer is a double-balanced active receive mixer for a 2.4 GHz CW and FM
 
 Every figure in this section comes from one run of `bash .ci/run` on a clean clone of commit 8b76958, with an empty HOME, which took 21 minutes 45 s on 8 cores. Each configuration in signoff/ ran whole. The core (rf_gm, quad and if_load) is drawn and extracted (capacitance only, fingers merged as the Layout section describes). The bias, lo_buffer and if_buffer blocks are schematics with junction areas and estimated wire loads, so signoff labels the mixer's rows "met on the schematic". The typical corner is tt, 1.2 V, 27 °C. The worst corner is the worst of tt, ss_cold (1.14 V, −20 °C, wcs), ss_hot (1.14 V, 85 °C, wcs) and ff_cold (1.26 V, −20 °C, bcs).
 
-The model_gain and model_cg rows were not part of that run. They come from `signoff sim signoff/mixer.toml model --corner CORNER`, run one corner at a time on commit b9d98c0, and the Model section gives every figure of that bench.
+The model_gain and model_cg rows were not part of that run. They come from `signoff sim signoff/mixer.toml model --corner CORNER`, run one corner at a time on commit 2b58cf4, with the lengthened followers, and the Model section gives every figure of that bench.
 
 | configuration | verdict |
 |---|---|
@@ -41,8 +41,8 @@ The model_gain and model_cg rows were not part of that run. They come from `sign
 | lo_feedthrough: LO line at the IF, worst of 20 seeds | ≤ −40 dBc | −55.4 dBc | (tt only) | seed 16 |
 | saturation: least VDS − VDSAT at −14 dBm | ≥ 0 mV | 83.4 mV | 32.5 mV | ss_hot |
 | no_latch: IF DC shift 100 ns after a −14 dBm burst | ≤ 5 mV | 0.000 mV | 0.000 mV | every corner |
-| model_gain: Verilog-A model against the transistors | ≤ 0.5 dB | 0.165 dB | 0.166 dB | ff_cold |
-| model_cg (project's own): conversion gain of the fitted model | ≥ 6 dB | 8.90 dB | 8.58 dB | ss_cold |
+| model_gain: Verilog-A model against the transistors | ≤ 0.5 dB | 0.159 dB | 0.161 dB | ff_cold |
+| model_cg (project's own): conversion gain of the fitted model | ≥ 6 dB | 9.41 dB | 9.02 dB | ss_cold |
 | injection_advantage (stretch): gain over a resistive load, schematic | ≥ 6 dB | 4.00 dB, unmet | (tt only) | |
 | noise_figure (stretch): DSB NF, a .noise estimate | ≤ 15 dB | 13.2 dB | (tt only) | |
 
@@ -179,11 +179,12 @@ model/mixer.va is a Verilog-A macromodel of the mixer for records too long to ru
 | RF port | r_in ∥ c_in from each side to vss |
 | LO port | r_lo ∥ c_lo from each side to vss |
 | LO delay | v_lo,d is v(lo_p, lo_n) through the all-pass (1 − sτ)/(1 + sτ), τ = tan(θ/2)/(2π f_lo), inverted first where θ passes 180° |
-| conversion | i = g_c (v − v³/v_3²) tanh(v_lo,d / v_sw), with v = v(rf_p, rf_n)/2, drawn out of the IF node |
-| IF node | r_eff ∥ c_if, differential, read through v_lim tanh(v / v_lim) |
+| RF delay | v is v(rf_p, rf_n)/2 through the same kind of all-pass, with the lag theta_rf_deg at f_lo |
+| conversion | i = g_c (v − v³/v_3²) tanh(v_lo,d / v_sw), drawn out of the IF node |
+| IF node | c_if and a conductance (1 + v⁴/v_5⁴)/r_eff, differential, read through v_lim tanh(v / v_lim) |
 | followers | if_p and if_n at v_if_dc ± a_sf v / 2, each through r_out |
 
-The all-pass is a unit-conductance low-pass on an internal node, built with ddt, and its output is twice the low-pass less its input. The model uses no cross, timer, transition, idtmod or absdelay. Leakage at exactly f_lo that lags the LO by φ gives an IF DC of −K cos(φ − θ). tests/test_model.py compiles the model and runs tests/cases/model_check.sp, which checks the IF line of a hard switch against g_c·v·(2/π)·r_eff, the IF DC of leakage at lags of 0 and 90° for θ of 30, 60 and 240°, and θ recovered from two lags.
+Each all-pass is a unit-conductance low-pass on an internal node, built with ddt, and its output is twice the low-pass less its input. The model uses no cross, timer, transition, idtmod or absdelay. Leakage at exactly f_lo that lags the LO by φ gives an IF DC of −K cos(φ − θ), where θ is theta_deg less theta_rf_deg. The defaults of theta_rf_deg and v_5, 0 and 1e6 V, leave both terms out, so a card that does not name them behaves as the model did before they were added. tests/test_model.py compiles the model and runs tests/cases/model_check.sp, which checks the IF line of a hard switch against g_c·v·(2/π)·r_eff, the IF DC of leakage at lags of 0 and 90° for θ of 30, 60 and 240° and for an RF lag of 20° against θ of 60°, θ recovered from two lags, and the fifth-order node against its fit with the LO held high.
 
 ### Fitting bench
 
@@ -195,17 +196,19 @@ The model bench, benches/model.py, fits every parameter at the corner from runs 
 | r_lo, c_lo | .ac of the mixer's LO port at 2.40 GHz, the RF ports held at 0 V |
 | g_c, v_3, v_sw | three transients of the core with bias and lo_buffer driving its gates and x and y held at their DC levels by voltage sources, at −30 dBm RF with the 0 dBm LO, at −16 dBm RF, and with the LO at −12 dBm. Each gives the 20 MHz line of half the difference of the held currents, against the RF and LO amplitudes at the ports |
 | theta_deg | lag of the fundamental of gate_p − gate_n behind lo_p − lo_n in the first transient |
+| theta_rf_deg | the lag of the conversion in the first transient beyond theta_deg. The IF current's phase against the RF and LO ports gives the whole lag, and theta_deg is taken from it |
 | r_eff, c_if | .ac across x-y of the whole mixer at 20 and 200 MHz, injection loop closed, quad gates held at v_locm ± an offset through 10 Ω, averaged over one LO period of the first transient's gate drive |
 | v_lim | .dc of the core's limiters across x-y about the node's DC level. v_lim is √2 times the voltage at which their conductance reaches 1/r_eff, so the tanh halves its slope where the limiters halve the node's |
+| v_5 | two transients of the core with bias and lo_buffer driving its gates and x and y free, at −30 and −9 dBm RF with the 0 dBm LO. The x-y line at −30 dBm, scaled by the RF and the cubic term, gives the line that −9 dBm would give on a linear node. v_5 makes the model's node, with the tanh of v_lim, compress that line as the core did |
 | a_sf, r_out | .ac of bias and if_buffer into 10 kΩ ∥ 1 pF, for the gain and then the output impedance |
 | v_if_dc | mean of if_p and if_n at the operating point without LO |
 | f_lo | the LO frequency, 2.40 GHz |
 
 Holding x and y keeps the current division at the transconductor drains, since the held sources carry only the share that passes the quad. The node is averaged over the LO period because its conductance moves from 1.38 mS with the quad at its crossing to 1.0 mS with the quad switched. A first fit with the switched node alone put the model 0.45 dB above the transistors at tt.
 
-The bench prints the 15 parameters, then runs the gain bench's stimulus on the transistors and on the model and prints cg_transistor_db, cg_model_db and gain_error_db. Last it runs the model with the iip3 bench's tones and the p1db bench's levels and prints iip3_model_dbm and p1db_model_dbm. The model decks use reltol 1e-6, because the model's IM3 lines at −32 dBm per tone lie near the error that reltol 1e-4 allows on a 0.37 V output. With 1e-4 the low-side slope at tt came out 2.600. The bench stops if build/model/mixer.osdi is missing or older than model/mixer.va.
+The bench prints the 17 parameters, then runs the gain bench's stimulus on the transistors and on the model and prints cg_transistor_db, cg_model_db and gain_error_db. Last it runs the model with the iip3 bench's tones and the p1db bench's levels and prints iip3_model_dbm and p1db_model_dbm. The model decks use reltol 1e-6, because the model's IM3 lines at −32 dBm per tone lie near the error that reltol 1e-4 allows on a 0.37 V output. With 1e-4 the low-side slope at tt came out 2.600. The bench stops if build/model/mixer.osdi is missing or older than model/mixer.va.
 
-These figures come from `signoff sim signoff/mixer.toml model --corner CORNER` on commit b9d98c0, one corner at a time, with other simulations sharing the machine.
+These figures come from `signoff sim signoff/mixer.toml model --corner CORNER` on commit 2b58cf4, one corner at a time, with other simulations sharing the machine.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -214,29 +217,40 @@ These figures come from `signoff sim signoff/mixer.toml model --corner CORNER` o
 | r_lo (kΩ) | 5.53 | 9.06 | 7.24 | 4.72 |
 | c_lo (fF) | 17.1 | 13.8 | 14.6 | 19.9 |
 | g_c (mS) | 5.95 | 7.11 | 5.54 | 6.36 |
-| v_3 (V) | 1.46 | 1.40 | 0.84 | 7.47 |
+| v_3 (V) | 1.46 | 1.36 | 0.85 | 6.55 |
 | v_sw (mV) | 42.6 | 654 | 159 | 26.2 |
 | theta_deg | 115.3 | 153.6 | 149.4 | 88.4 |
+| theta_rf_deg | 13.6 | 17.0 | 13.5 | 12.7 |
 | r_eff (Ω) | 968 | 1018 | 1046 | 885 |
-| c_if (pF) | 0.739 | 0.732 | 0.771 | 0.715 |
+| c_if (pF) | 0.804 | 0.796 | 0.841 | 0.778 |
 | v_lim (V) | 1.16 | 1.22 | 1.22 | 1.12 |
-| a_sf | 0.801 | 0.814 | 0.789 | 0.817 |
-| r_out (Ω) | 177 | 212 | 195 | 158 |
-| v_if_dc (V) | 0.374 | 0.269 | 0.291 | 0.462 |
-| cg_transistor_db | 8.73 | 8.42 | 8.53 | 8.74 |
-| cg_model_db | 8.90 | 8.58 | 8.68 | 8.90 |
-| gain_error_db | 0.165 | 0.160 | 0.150 | 0.166 |
-| iip3_model_dbm | +2.71 | +3.29 | +2.08 | +3.21 |
-| p1db_model_dbm | −6.40 | −5.78 | −7.04 | −5.91 |
-| run time | 136 s | 100 s | 89 s | 132 s |
+| v_5 (V) | 1.06 | 1e6, no term | 0.92 | 1.03 |
+| a_sf | 0.841 | 0.844 | 0.827 | 0.854 |
+| r_out (Ω) | 124 | 134 | 149 | 103 |
+| v_if_dc (V) | 0.541 | 0.437 | 0.454 | 0.632 |
+| cg_transistor_db | 9.26 | 8.88 | 9.03 | 9.22 |
+| cg_model_db | 9.41 | 9.02 | 9.17 | 9.38 |
+| gain_error_db | 0.159 | 0.140 | 0.140 | 0.161 |
+| iip3_model_dbm | +2.50 | +3.32 | +1.78 | +2.94 |
+| p1db_model_dbm | −8.53 | −5.78 | −9.43 | −8.35 |
+| run time | 227 s | 151 s | 145 s | 202 s |
 
-At ss_cold the held IF current falls to a third with the LO at −12 dBm (16.5 µA against 48.0 µA), while at the other corners it falls by 22% at most. v_sw is therefore large at ss_cold, and g_c rises so that the current at the 0 dBm LO stays the same. At ff_cold the held core compresses by only 0.0005 dB at −16 dBm, so v_3 is large and the cubic term does little.
+At ss_cold the held IF current falls to a third with the LO at −12 dBm (16.5 µA against 48.0 µA), while at the other corners it falls by 22% at most. v_sw is therefore large at ss_cold, and g_c rises so that the current at the 0 dBm LO stays the same. At ff_cold the held core compresses by only 0.0006 dB at −16 dBm, so v_3 is large and the cubic term does little.
 
-At tt the transistors gave an IIP3 of +2.59 dBm and a P1dB of −8.78 dBm in `signoff sim` runs of the iip3 and p1db benches on commit 3747419, whose circuit and benches are those of b9d98c0, against +2.71 dBm and −6.40 dBm from the model. The IIP3 agrees within 0.12 dB, but the model's P1dB is 2.4 dB high. The held core compresses by only 0.014 dB at −16 dBm at tt, so the transistors compress after the quad, in the IF node or the followers. There the model's only nonlinearity is the limiters' tanh, and its followers are linear. No run has yet separated the node's share from the followers'.
+At tt the transistors gave an IIP3 of +3.01 dBm and a P1dB of −8.41 dBm in `signoff sim` runs of the iip3 and p1db benches on commit ad9e595, whose circuit and benches are those of 2b58cf4. The model gives +2.50 dBm and −8.53 dBm, so its IIP3 is 0.51 dB low and its P1dB 0.12 dB low. The held core compresses by only 0.015 dB at −16 dBm at tt, and the followers by 0.045 dB at −8 dBm, so nearly all of the transistors' compression is in the IF node. v_5 adds what the limiters' tanh leaves of it. The term grows with the fifth power of the node voltage and adds no third-order term, so it moved the model's IIP3 by only 0.27 dB, from the +2.77 dBm that the bench gave without it on commit ad9e595. A current driven across x-y with the RF off compresses the node more than the RF does at the same swing, so v_5 is fitted to the core driven through its RF ports. doc/failures.md gives the runs.
+
+At ss_cold the free core compresses by 0.18 dB at −9 dBm, less than the tanh of v_lim alone (0.40 dB). No fifth-order term can take compression away, so the bench leaves v_5 at its default and prints that the model compresses the node more than the core there. The p1db bench on the transistors, run on commit 2b58cf4 at the other corners, stays close to the model at each of them.
+
+| P1dB | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|
+| transistors (dBm) | −5.94 | −9.48 | −8.08 |
+| model (dBm) | −5.78 | −9.43 | −8.35 |
 
 ### Leakage
 
-`make leakage` fits the model at tt through `signoff sim`, reads the card from the printed figures, and runs the transistor mixer and the model with a −30 dBm wanted tone and leakage at exactly 2.40 GHz, at −25, −20 and −15 dBm and at lags of 0 and 90° behind the LO source. doc/leakage.md holds the table that it writes. In the run of doc/leakage.md the largest difference in desensitisation is 0.52 dB, at −15 dBm and a lag of 90°, where the transistors lose 1.01 dB and the model 0.49 dB, so the 1 dB aim is met. That case carries the largest IF DC, and the model compresses less after the quad than the transistors do, as its P1dB shows. The magnitude K of the IF DC agrees within 2.2% at every level, but its phase does not. The two lags put θ at 100° on the transistors and at 114° on the model, so at a lag of 0° the model's IF DC is about twice the transistors' (28.5 mV against 12.4 mV at −25 dBm). theta_deg counts only the lag of the gate drive behind the LO port, and the model's RF path lags only through its port RC. Whatever lags on the transistors' RF path between the port and the quad, the transconductor and the d_p node, is left out. That is the likeliest cause of the 14°, but no run has separated it.
+`make leakage` fits the model at tt through `signoff sim`, reads the card from the printed figures, and runs the transistor mixer and the model with a −30 dBm wanted tone and leakage at exactly 2.40 GHz, at −25, −20 and −15 dBm and at lags of 0 and 90° behind the LO source. doc/leakage.md holds the table that it writes, from a run on commit 2b58cf4.
+
+theta_deg counts only the lag of the gate drive behind the LO port. The held core's IF current lags a further 13.6° at tt, from the transconductor, the d_p node and the quad's steering, and theta_rf_deg puts that lag on the model's RF path. With it the IF DC of the model lies within 2% of the transistors' in every case, at 0° as at 90°, and the two lags put θ at 100.3° to 100.6° on the transistors and 100.4° to 100.6° on the model. The largest difference in desensitisation is 0.18 dB, at −15 dBm and a lag of 90°, where the transistors lose 0.96 dB and the model 0.77 dB. Before theta_rf_deg and v_5, and with the shorter followers, the same comparison gave the model about twice the transistors' IF DC at a lag of 0° and 0.52 dB less desensitisation at −15 dBm.
 
 ## Benches
 
@@ -255,7 +269,7 @@ Each bench instantiates `mixer` with real source impedances (50 Ω per side) and
 | invariants | saturation, no_latch | −14 dBm burst from 100 to 300 ns | 137 s |
 | resistive | injection_advantage | the product and the resistive-load version side by side | 64 s |
 | noise | noise_figure | .noise with the quad frozen in two states | 3 s |
-| model | model_gain, model_cg | block runs that fit the Verilog-A model, then the gain stimulus on the transistors and on the model | 136 s |
+| model | model_gain, model_cg | block runs that fit the Verilog-A model, then the gain stimulus on the transistors and on the model | 227 s |
 
 The loopgain, invariants and noise benches read the core from the netlist that signoff gives them and flatten it, naming each inner net by its path with `_` between levels (xgm_gate_p, xload_gate_x). They find their devices by terminal nets, so the same code serves the schematic and the extracted core, where the devices are renumbered and each finger can be an instance of its own. The injectors are the PMOS fingers from vdd to x or y, the transconductors the NMOS fingers from d_p or d_n to vss, and the switches the NMOS fingers from x or y to d_p or d_n. measure/netlist.py does the flattening and the search.
 

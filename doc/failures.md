@@ -37,3 +37,13 @@ The v_locm level was an rppd carrying a plain copy of ibias, so v_locm followed 
 ## Known weakness: injected share and gate-network noise
 
 The injected share falls from about 0.31 at tt to 0.14 at ss_cold (injector 101 uA against 229 uA at the crossing operating point). Each injector gate sits k·(VSG − VRL) above v_inj, and the PMOS replica that sets v_inj does not see that offset, which costs more current in moderate inversion when cold. The IF DC level still holds, since RL then carries the difference, but gain spread grows. The RB resistors also carry about 40% of the output noise in the .noise estimate. Neither was repaired. A replica that copies the divider offset, or a smaller k with a larger injector, would address both and is left open.
+
+## Model compressed 2 dB late and put the leakage DC at the wrong phase
+
+With the lengthened followers, the first model fit gave a P1dB of −6.40 dBm at tt, while the p1db bench gave −8.41 dBm on the transistors. In the leakage comparison of `make leakage`, on the shorter followers, the model's IF DC at a lag of 0° was also about twice the transistors'.
+
+Three runs at tt found where the transistors compress. They were ngspice decks on the header and netlist of a `signoff sim signoff/mixer.toml model --corner tt` run on commit ad9e595, written for the purpose and not kept in the project. The mixer at the p1db bench's levels, with x, y, if_p and if_n saved, lost 1.04 dB of x-y line at −8 dBm, and its followers 0.045 dB more. The followers alone, driven across x-y into 10 kΩ ∥ 1 pF, lost 0.009 dB at 0.5 V. So the IF node compresses, and the held core cannot see it. A 20 MHz current driven across x-y with the LO on and the RF off compressed the node by 1.18 dB at 0.50 V, against 0.84 dB for the RF drive at 0.51 V. A fit to that run would make the model's node compress ahead of the transistors' (an estimate, not run on the model), so the model bench drives the node through the core instead, at −30 and −9 dBm with x and y free, and fits v_5 to what the limiters' tanh leaves. The cause of the difference between the two drives was not found.
+
+The held core's IF current carries the whole lag of the conversion. At tt it lags 13.6° beyond the gate drive's 115.3°, from the transconductor, the d_p node and the quad's steering. theta_rf_deg now puts that lag on the model's RF path, and `make leakage` then gave the model's IF DC within 2% of the transistors' at both lags.
+
+At ss_cold the free core compressed by 0.18 dB at −9 dBm, less than the 0.40 dB of the limiters' tanh alone. No fifth-order term can reduce that, so the bench leaves v_5 at its default there, and the model compresses more than the transistors' node.
