@@ -62,6 +62,10 @@ The first whole run of signoff/quadrature.toml refused the IIP3 figure at ff_col
 
 In the same run the P1dB bench did not finish within 12 minutes at tt and ff_cold, with eight of its runs in parallel on a machine that other simulations shared. The staircase was cut from seven steps to six (−14, −11, −9, −8, −7 and −6 dBm, 440 ns in all), and the bench's limit was raised to 20 minutes.
 
+## Quadrature power 0.24 mW from its limit
+
+The followers were first lengthened to 108/0.5 µm with sinks of 216/0.5 µm at 4.5 times the vb_sf replica, for 0.52 mA each. The mixer's power rose from 5.83 to 6.08 mW, and the quadrature version, whose four followers share that bias, gave 11.76 mW against its 12 mW row in a `signoff sim signoff/quadrature.toml gain --corner tt` run. The first cut's sinks had run at 0.42 mA, below their 0.5 mA target, because their drains sat below the replica's. The sinks were narrowed to 180/0.5 µm, 3.75 times the replica, for 0.44 mA. The quadrature version then gave 11.36 mW, and the flicker corner moved from 294 to 293 kHz.
+
 ## Known weakness: injected share and gate-network noise
 
 The injected share falls from about 0.31 at tt to 0.14 at ss_cold (injector 101 uA against 229 uA at the crossing operating point). Each injector gate sits k·(VSG − VRL) above v_inj, and the PMOS replica that sets v_inj does not see that offset, which costs more current in moderate inversion when cold. The IF DC level still holds, since RL then carries the difference, but gain spread grows. The RB resistors also carry about 40% of the output noise in the .noise estimate. Neither was repaired. A replica that copies the divider offset, or a smaller k with a larger injector, would address both and is left open.
