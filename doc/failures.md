@@ -62,9 +62,17 @@ The first whole run of signoff/quadrature.toml refused the IIP3 figure at ff_col
 
 In the same run the P1dB bench did not finish within 12 minutes at tt and ff_cold, with eight of its runs in parallel on a machine that other simulations shared. The staircase was cut from seven steps to six (−14, −11, −9, −8, −7 and −6 dBm, 440 ns in all), and the bench's limit was raised to 20 minutes.
 
-## Quadrature power 0.24 mW from its limit
+## IM3 slope at ff_cold_wcs against the followers' current
 
-The followers were first lengthened to 108/0.5 µm with sinks of 216/0.5 µm at 4.5 times the vb_sf replica, for 0.52 mA each. The mixer's power rose from 5.83 to 6.08 mW, and the quadrature version, whose four followers share that bias, gave 11.76 mW against its 12 mW row in a `signoff sim signoff/quadrature.toml gain --corner tt` run. The first cut's sinks had run at 0.42 mA, below their 0.5 mA target, because their drains sat below the replica's. The sinks were narrowed to 180/0.5 µm, 3.75 times the replica, for 0.44 mA. The quadrature version then gave 11.36 mW, and the flicker corner moved from 294 to 293 kHz.
+At ff_cold_wcs, where the gain is highest, the iip3 bench's check on the IM3 slope between −32 and −27 dBm per tone decides whether the row gets a figure, and the slope moved with the followers. Three designs were run with `signoff sim signoff/crossings.toml iip3 --corner ff_cold_wcs` or in the whole crossings configuration.
+
+| followers and sinks | sink current at tt | low-side slope | figure |
+|---|---|---|---|
+| 27/0.13 µm and 60/0.13 µm | 0.42 mA | 3.408 | refused |
+| 108/0.5 µm and 216/0.5 µm | 0.52 mA | 3.349 | +3.21 dBm |
+| 108/0.5 µm and 180/0.5 µm | 0.44 mA | 3.405 | refused |
+
+The 0.44 mA design was tried because the quadrature version, whose four followers share the bias, gave 11.76 mW against its 12 mW power row at 0.52 mA (`signoff sim signoff/quadrature.toml gain --corner tt`), and 11.36 mW at 0.44 mA. The sinks stay at 216/0.5 µm, so both rows are met, the slope with 0.05 to spare and the quadrature power with 0.24 mW. Which stage adds the fifth-order term at ff_cold_wcs was not separated.
 
 ## Known weakness: injected share and gate-network noise
 
