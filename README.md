@@ -290,15 +290,15 @@ The datasheet's curves come from two sweeps outside CI. `make curves` runs three
 
 ### Transistor curves
 
-sweeps/curves.py calls `signoff sim sweeps/curves.toml BENCH --corner tt` once for each curve, with the swept parameter given by `--at` and two runs at a time. The core is extracted and the other blocks are schematics. The benches benches/curve_gain_if.sp, benches/curve_gain_pin.sp and benches/curve_im3_pin.sp drive the mixer as the gain bench does, and sweeps/curves.toml holds no row. The figures below come from the run whose CSV files are committed, and the times are wall-clock times of two runs at once while other simulations shared the machine.
+sweeps/curves.py calls `signoff sim sweeps/curves.toml BENCH --corner tt` once for each curve, with the swept parameter given by `--at` and two runs at a time. The core is extracted and the other blocks are schematics. The benches benches/curve_gain_if.sp, benches/curve_gain_pin.sp and benches/curve_im3_pin.sp drive the mixer as the gain bench does, and sweeps/curves.toml holds no row. The figures below come from the run whose CSV files are committed, made on commit 85129a9, whose circuit this tree keeps, and the times are wall-clock times of two runs at once while other simulations shared the machine.
 
 | curve | CSV and plot | points | figure at tt | time |
 |---|---|---|---|---|
-| gain against IF frequency | gain_vs_if | −30 dBm at 2.40 GHz plus 1, 20, 60, 100, 140, 200, 300 and 400 MHz | 3 dB below the 20 MHz gain at 141 MHz | 335 s |
-| gain against input power | gain_vs_pin | 2.42 GHz from −30 to −5 dBm, in 1 dB steps from −12 dBm | input 1 dB compression at −8.78 dBm | 232 s |
-| IM3 against input power | im3_vs_pin | two tones at 2.44 and 2.46 GHz, −36 to −12 dBm per tone in 4 dB steps | IIP3 +2.82 dBm, the worse (high) side | 367 s |
+| gain against IF frequency | gain_vs_if | −30 dBm at 2.40 GHz plus 1, 20, 60, 100, 140, 200, 300 and 400 MHz | 3 dB below the 20 MHz gain at 144 MHz | 273 s |
+| gain against input power | gain_vs_pin | 2.42 GHz from −30 to −5 dBm, in 1 dB steps from −12 dBm | input 1 dB compression at −8.40 dBm | 220 s |
+| IM3 against input power | im3_vs_pin | two tones at 2.44 and 2.46 GHz, −36 to −12 dBm per tone in 4 dB steps | IIP3 +3.31 dBm, the worse (high) side | 345 s |
 
-An IF that is a multiple of 20 MHz is measured over the gain bench's 50 ns window from 60 ns. The 1 MHz point takes one whole period of its IF, 1 µs, as its window. The intercept is where lines of slope 1 and 3 meet when fitted through the levels at and below −28 dBm per tone, where the IM3 slope is 3.08 on the low side and 3.11 on the high side. It lies above the iip3 row's figure, which takes the products at −27 dBm alone.
+An IF that is a multiple of 20 MHz is measured over the gain bench's 50 ns window from 60 ns. The 1 MHz point takes one whole period of its IF, 1 µs, as its window. The intercept is where lines of slope 1 and 3 meet when fitted through the levels at and below −28 dBm per tone, where the IM3 slope is 3.07 on the low side and 3.09 on the high side. It lies above the iip3 row's figure, which takes the products at −27 dBm alone.
 
 ### Beat-tone SFDR records
 
@@ -306,19 +306,19 @@ sweeps/records.py first fits the model at tt with `signoff sim signoff/mixer.tom
 
 The beat frequency is 2 MHz. Each record runs 2.2 µs, and its last 2 µs are the window. That window holds 4800 LO periods and 4 beat periods, so the LO, the beat tone and every product of the two fall on exact 500 kHz bins, and a line that is no harmonic of the beat would show between the harmonics. The SFDR is the beat line over the largest other line from 1 to 200 MHz, the band of the converts row. The step is limited to 1 ps, because the fitted commutation edge is only a few picoseconds wide and a 5 ps step added numerical harmonics near −60 dBc. Four lags over half a circle stand for the whole circle. The model is odd in its RF input and a beat period holds an even number of LO periods, so a lag 180° larger gives the same lines with the IF DC reversed.
 
-The SFDR in dB from the committed run, on the model with its parameters fitted at tt on the extracted core, is:
+The SFDR in dB from the committed run, made on commit 583a374 with the model's parameters fitted at tt on the extracted core, is:
 
 | leakage | lag 0° | lag 45° | lag 90° | lag 135° |
 |---|---|---|---|---|
-| −30 dBm | 67.5 | 68.4 | 60.6 | 60.4 |
-| −25 dBm | 62.4 | 63.4 | 55.6 | 55.4 |
-| −20 dBm | 57.5 | 58.2 | 50.6 | 50.5 |
-| −15 dBm | 52.6 | 53.5 | 45.8 | 45.6 |
-| −10 dBm | 47.7 | 48.7 | 41.2 | 41.0 |
-| −5 dBm | 43.3 | 44.2 | 37.4 | 37.3 |
-| none | 76.2 | | | |
+| −30 dBm | 73.7 | 64.4 | 59.6 | 61.2 |
+| −25 dBm | 68.6 | 59.3 | 54.2 | 55.9 |
+| −20 dBm | 63.4 | 53.8 | 48.0 | 50.0 |
+| −15 dBm | 58.5 | 47.6 | 40.3 | 42.8 |
+| −10 dBm | 53.2 | 40.0 | 33.0 | 34.9 |
+| −5 dBm | 47.3 | 33.1 | 32.8 | 32.0 |
+| none | 76.1 | | | |
 
-Without leakage the largest other line is the beat's third harmonic at 6 MHz. With leakage it is the second harmonic at 4 MHz in every record, and it grows with the leakage, so the SFDR falls by about 1 dB for each dB of leakage. The lags of 90° and 135° lie near the model's fitted LO phase of 115.3°, where the leakage converts to the largest IF DC, and they lose 6 to 7 dB against the lags of 0° and 45°. At −5 dBm and 135° the IF DC reaches −552 mV and the beat's gain falls from 8.95 dB to 4.32 dB. The fit took 149 s and the 25 records 302 s, about 20 s each. These figures come from the model, and no transistor run stands beside them. The Leakage section above compares the model with the transistors under leakage.
+Without leakage the largest other line is the beat's third harmonic at 6 MHz. With leakage it is the second harmonic at 4 MHz in every record, and it grows with the leakage, so the SFDR falls by about 1 dB for each dB of leakage. The net LO phase of the fitted model is 101.7°, so a lag of 90° converts the leakage to the largest IF DC and loses the most, and a lag of 0° the least. At −5 dBm and 90° the IF DC reaches −526 mV and the beat's gain falls from 9.47 dB to −0.60 dB. These figures come from the model, and no transistor run stands beside them. The Leakage section above compares the model with the transistors under leakage.
 
 ## Layout rules
 
