@@ -290,15 +290,15 @@ The datasheet's curves come from two sweeps outside CI. `make curves` runs three
 
 ### Transistor curves
 
-sweeps/curves.py calls `signoff sim sweeps/curves.toml BENCH --corner tt` once for each curve, with the swept parameter given by `--at` and two runs at a time. The core is extracted and the other blocks are schematics. The benches benches/curve_gain_if.sp, benches/curve_gain_pin.sp and benches/curve_im3_pin.sp drive the mixer as the gain bench does, and sweeps/curves.toml holds no row. The figures below come from the run whose CSV files are committed, made on commit 85129a9, whose circuit this tree keeps, and the times are wall-clock times of two runs at once while other simulations shared the machine.
+sweeps/curves.py calls `signoff sim sweeps/curves.toml BENCH --corner tt` once for each curve, with the swept parameter given by `--at` and two runs at a time. The core is extracted and the other blocks are schematics. The benches benches/curve_gain_if.sp, benches/curve_gain_pin.sp and benches/curve_im3_pin.sp drive the mixer as the gain bench does, and sweeps/curves.toml holds no row. The figures below come from the run whose CSV files are committed, made on commit 6f8e2df, whose circuit this tree keeps, and the times are wall-clock times of two runs at once while other simulations shared the machine.
 
 | curve | CSV and plot | points | figure at tt | time |
 |---|---|---|---|---|
-| gain against IF frequency | gain_vs_if | −30 dBm at 2.40 GHz plus 1, 20, 60, 100, 140, 200, 300 and 400 MHz | 3 dB below the 20 MHz gain at 144 MHz | 273 s |
-| gain against input power | gain_vs_pin | 2.42 GHz from −30 to −5 dBm, in 1 dB steps from −12 dBm | input 1 dB compression at −8.40 dBm | 220 s |
-| IM3 against input power | im3_vs_pin | two tones at 2.44 and 2.46 GHz, −36 to −12 dBm per tone in 4 dB steps | IIP3 +3.31 dBm, the worse (high) side | 345 s |
+| gain against IF frequency | gain_vs_if | −30 dBm at 2.40 GHz plus 1, 20, 60, 100, 140, 200, 300 and 400 MHz | 3 dB below the 20 MHz gain at 141 MHz | 335 s |
+| gain against input power | gain_vs_pin | 2.42 GHz from −30 to −5 dBm, in 1 dB steps from −12 dBm | input 1 dB compression at −8.78 dBm | 232 s |
+| IM3 against input power | im3_vs_pin | two tones at 2.44 and 2.46 GHz, −36 to −12 dBm per tone in 4 dB steps | IIP3 +2.82 dBm, the worse (high) side | 367 s |
 
-An IF that is a multiple of 20 MHz is measured over the gain bench's 50 ns window from 60 ns. The 1 MHz point takes one whole period of its IF, 1 µs, as its window. The intercept is where lines of slope 1 and 3 meet when fitted through the levels at and below −28 dBm per tone, where the IM3 slope is 3.07 on the low side and 3.09 on the high side. It lies above the iip3 row's figure, which takes the products at −27 dBm alone.
+An IF that is a multiple of 20 MHz is measured over the gain bench's 50 ns window from 60 ns. The 1 MHz point takes one whole period of its IF, 1 µs, as its window. The intercept is where lines of slope 1 and 3 meet when fitted through the levels at and below −28 dBm per tone, where the IM3 slope is 3.08 on the low side and 3.11 on the high side. It lies above the iip3 row's figure, which takes the products at −27 dBm alone.
 
 ### Beat-tone SFDR records
 
