@@ -62,17 +62,17 @@ The first whole run of signoff/quadrature.toml refused the IIP3 figure at ff_col
 
 In the same run the P1dB bench did not finish within 12 minutes at tt and ff_cold, with eight of its runs in parallel on a machine that other simulations shared. The staircase was cut from seven steps to six (−14, −11, −9, −8, −7 and −6 dBm, 440 ns in all), and the bench's limit was raised to 20 minutes.
 
-## IM3 slope at ff_cold_wcs against the followers' current
+## Lengthened followers and the IM3 slope
 
-At ff_cold_wcs, where the gain is highest, the iip3 bench's check on the IM3 slope between −32 and −27 dBm per tone decides whether the row gets a figure, and the slope moved with the followers. Three designs were run with `signoff sim signoff/crossings.toml iip3 --corner ff_cold_wcs` or in the whole crossings configuration.
+The followers and their sinks set the IF path's 1/f corner at 721 kHz at tt in the noise bench. Lengthened to 108/0.5 µm with 0.5 µm sinks, they brought it to 294 kHz, but the iip3 bench's check on the IM3 slope between −32 and −27 dBm per tone then refused a figure at a locked corner. Three designs were run.
 
-| followers and sinks | sink current at tt | low-side slope | figure |
+| followers and sinks | sink current at tt | slope at ss_cold, locked row | slope at ff_cold_wcs, crossings row |
 |---|---|---|---|
-| 27/0.13 µm and 60/0.13 µm | 0.42 mA | 3.408 | refused |
-| 108/0.5 µm and 216/0.5 µm | 0.52 mA | 3.349 | +3.21 dBm |
-| 108/0.5 µm and 180/0.5 µm | 0.44 mA | 3.405 | refused |
+| 27/0.13 µm and 60/0.13 µm | 0.42 mA | 3.08 to 3.20 at the four corners | 3.408, refused |
+| 108/0.5 µm and 216/0.5 µm | 0.52 mA | 3.455, refused | 3.349, +3.21 dBm |
+| 108/0.5 µm and 180/0.5 µm | 0.44 mA | not run | 3.405, refused |
 
-The 0.44 mA design was tried because the quadrature version, whose four followers share the bias, gave 11.76 mW against its 12 mW power row at 0.52 mA (`signoff sim signoff/quadrature.toml gain --corner tt`), and 11.36 mW at 0.44 mA. The sinks stay at 216/0.5 µm, so both rows are met, the slope with 0.05 to spare and the quadrature power with 0.24 mW. Which stage adds the fifth-order term at ff_cold_wcs was not separated.
+The ss_cold figure of the second design comes from the whole mixer configuration in `bash .ci/run` on commit 583a374, and the others from `signoff sim` runs of the iip3 bench or whole runs of signoff/crossings.toml. The third design was tried because the quadrature version, whose four followers share the bias, gave 11.76 mW against its 12 mW power row at 0.52 mA. The first design is kept, since it alone meets every locked row. The crossings row at ff_cold_wcs stays unmet and listed, with intercepts of +4.66 and +2.81 dBm from its refused run. Which stage adds the fifth-order term that lifts the slope was not separated.
 
 ## Known weakness: injected share and gate-network noise
 
