@@ -306,19 +306,19 @@ sweeps/records.py first fits the model at tt with `signoff sim signoff/mixer.tom
 
 The beat frequency is 2 MHz. Each record runs 2.2 µs, and its last 2 µs are the window. That window holds 4800 LO periods and 4 beat periods, so the LO, the beat tone and every product of the two fall on exact 500 kHz bins, and a line that is no harmonic of the beat would show between the harmonics. The SFDR is the beat line over the largest other line from 1 to 200 MHz, the band of the converts row. The step is limited to 1 ps, because the fitted commutation edge is only a few picoseconds wide and a 5 ps step added numerical harmonics near −60 dBc. Four lags over half a circle stand for the whole circle. The model is odd in its RF input and a beat period holds an even number of LO periods, so a lag 180° larger gives the same lines with the IF DC reversed.
 
-The SFDR in dB from the committed run, made on commit 583a374 with the model's parameters fitted at tt on the extracted core, is:
+The SFDR in dB from the committed run, made on commit 21aed01 with the model's parameters fitted at tt on the extracted core, is:
 
 | leakage | lag 0° | lag 45° | lag 90° | lag 135° |
 |---|---|---|---|---|
 | −30 dBm | 73.7 | 64.4 | 59.6 | 61.2 |
 | −25 dBm | 68.6 | 59.3 | 54.2 | 55.9 |
-| −20 dBm | 63.4 | 53.8 | 48.0 | 50.0 |
-| −15 dBm | 58.5 | 47.6 | 40.3 | 42.8 |
-| −10 dBm | 53.2 | 40.0 | 33.0 | 34.9 |
+| −20 dBm | 63.3 | 53.8 | 48.0 | 50.0 |
+| −15 dBm | 58.5 | 47.6 | 40.3 | 42.9 |
+| −10 dBm | 53.1 | 40.0 | 33.0 | 34.9 |
 | −5 dBm | 47.3 | 33.1 | 32.8 | 32.0 |
 | none | 76.1 | | | |
 
-Without leakage the largest other line is the beat's third harmonic at 6 MHz. With leakage it is the second harmonic at 4 MHz in every record, and it grows with the leakage, so the SFDR falls by about 1 dB for each dB of leakage. The net LO phase of the fitted model is 101.7°, so a lag of 90° converts the leakage to the largest IF DC and loses the most, and a lag of 0° the least. At −5 dBm and 90° the IF DC reaches −526 mV and the beat's gain falls from 9.47 dB to −0.60 dB. These figures come from the model, and no transistor run stands beside them. The Leakage section above compares the model with the transistors under leakage.
+Without leakage the largest other line is the beat's third harmonic at 6 MHz. With leakage it is the second harmonic at 4 MHz in every record, and it grows with the leakage, so the SFDR falls by about 1 dB for each dB of leakage. The net LO phase of the fitted model is 101.7°, so a lag of 90° converts the leakage to the largest IF DC and loses the most, and a lag of 0° the least. At −5 dBm and 90° the IF DC reaches −496 mV and the beat's gain falls from 8.95 dB to −1.11 dB. These figures come from the model, and no transistor run stands beside them. The Leakage section above compares the model with the transistors under leakage.
 
 ## Layout rules
 

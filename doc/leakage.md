@@ -6,21 +6,21 @@ Each case has the wanted tone at -30 dBm and 2.42 GHz, and the leakage at 2.40 G
 
 | leakage (dBm) | lag (°) | IF DC, transistors (mV) | IF DC, model (mV) | desensitisation, transistors (dB) | desensitisation, model (dB) | model − transistors (dB) |
 |---|---|---|---|---|---|---|
-| -25 | 0 | +13.2 | +13.4 | 0.00 | 0.00 | +0.00 |
-| -25 | 90 | -72.6 | -73.3 | 0.04 | 0.06 | +0.01 |
-| -20 | 0 | +23.5 | +23.8 | 0.01 | 0.01 | -0.00 |
-| -20 | 90 | -128.6 | -129.7 | 0.18 | 0.20 | +0.02 |
-| -15 | 0 | +42.1 | +42.2 | 0.04 | 0.04 | +0.00 |
-| -15 | 90 | -223.9 | -226.2 | 0.96 | 0.77 | -0.18 |
+| -25 | 0 | +12.4 | +12.6 | 0.00 | 0.00 | -0.00 |
+| -25 | 90 | -68.4 | -69.1 | 0.05 | 0.06 | +0.01 |
+| -20 | 0 | +22.0 | +22.4 | 0.02 | 0.01 | -0.00 |
+| -20 | 90 | -121.1 | -122.2 | 0.20 | 0.20 | +0.01 |
+| -15 | 0 | +39.4 | +39.8 | 0.05 | 0.04 | -0.01 |
+| -15 | 90 | -210.5 | -213.1 | 1.01 | 0.77 | -0.24 |
 
-The largest difference in desensitisation is 0.18 dB, against an aim of 1 dB.
+The largest difference in desensitisation is 0.24 dB, against an aim of 1 dB.
 
 The IF DC at a lag φ is −K cos(φ − θ). This table gives θ and K as the two lags of each level imply them. The model's fitted card puts θ at theta_deg less theta_rf_deg, 115.3° less 13.6°, which is 101.7°.
 
 | leakage (dBm) | θ, transistors (°) | θ, model (°) | K, transistors (mV) | K, model (mV) |
 |---|---|---|---|---|
-| -25 | 100.3 | 100.4 | 73.8 | 74.5 |
-| -20 | 100.3 | 100.4 | 130.8 | 131.9 |
-| -15 | 100.6 | 100.6 | 227.8 | 230.1 |
+| -25 | 100.3 | 100.4 | 69.5 | 70.2 |
+| -20 | 100.3 | 100.4 | 123.1 | 124.2 |
+| -15 | 100.6 | 100.6 | 214.1 | 216.8 |
 
-The fitted card was r_in = 5009.7, c_in = 4.9847e-14, r_lo = 5530.5, c_lo = 1.7127e-14, g_c = 0.0059472, v_3 = 1.4599, v_sw = 0.042609, theta_deg = 115.28, f_lo = 2.4e+09, r_eff = 968.47, c_if = 8.0394e-13, v_lim = 1.1584, a_sf = 0.84142, r_out = 124, v_if_dc = 0.54079, theta_rf_deg = 13.575, v_5 = 1.0602.
+The fitted card was r_in = 5009.5, c_in = 4.9846e-14, r_lo = 5530.5, c_lo = 1.7127e-14, g_c = 0.0059473, v_3 = 1.4557, v_sw = 0.042647, theta_deg = 115.28, f_lo = 2.4e+09, r_eff = 968.05, c_if = 7.3854e-13, v_lim = 1.1585, a_sf = 0.80117, r_out = 177.04, v_if_dc = 0.3743, theta_rf_deg = 13.575, v_5 = 1.0604.
