@@ -251,9 +251,9 @@ At ss_cold the free core compresses by 0.18 dB at −9 dBm, less than the tanh o
 
 ### Leakage
 
-`make leakage` fits the model at tt through `signoff sim`, reads the card from the printed figures, and runs the transistor mixer and the model with a −30 dBm wanted tone and leakage at exactly 2.40 GHz, at −25, −20 and −15 dBm and at lags of 0 and 90° behind the LO source. doc/leakage.md holds the table that it writes, from a run on commit 2b58cf4.
+`make leakage` fits the model at tt through `signoff sim`, reads the card from the printed figures, and runs the transistor mixer and the model with a −30 dBm wanted tone and leakage at exactly 2.40 GHz, at −25, −20 and −15 dBm and at lags of 0 and 90° behind the LO source. doc/leakage.md holds the table that it writes, from a run on commit 21aed01.
 
-theta_deg counts only the lag of the gate drive behind the LO port. The held core's IF current lags a further 13.6° at tt, from the transconductor, the d_p node and the quad's steering, and theta_rf_deg puts that lag on the model's RF path. With it the IF DC of the model lies within 2% of the transistors' in every case, at 0° as at 90°, and the two lags put θ at 100.3° to 100.6° on the transistors and 100.4° to 100.6° on the model. The largest difference in desensitisation is 0.18 dB, at −15 dBm and a lag of 90°, where the transistors lose 0.96 dB and the model 0.77 dB. Before theta_rf_deg and v_5, and with the shorter followers, the same comparison gave the model about twice the transistors' IF DC at a lag of 0° and 0.52 dB less desensitisation at −15 dBm.
+theta_deg counts only the lag of the gate drive behind the LO port. The held core's IF current lags a further 13.6° at tt, from the transconductor, the d_p node and the quad's steering, and theta_rf_deg puts that lag on the model's RF path. With it the IF DC of the model lies within 2% of the transistors' in every case, at 0° as at 90°, and the two lags put θ at 100.3° to 100.6° on the transistors and 100.4° to 100.6° on the model. The largest difference in desensitisation is 0.24 dB, at −15 dBm and a lag of 90°, where the transistors lose 1.01 dB and the model 0.77 dB. Before theta_rf_deg and v_5 the same comparison gave the model about twice the transistors' IF DC at a lag of 0° and 0.52 dB less desensitisation at −15 dBm.
 
 ## Benches
 
