@@ -86,4 +86,4 @@ Three runs at tt found where the transistors compress. They were ngspice decks o
 
 The held core's IF current carries the whole lag of the conversion. At tt it lags 13.6° beyond the gate drive's 115.3°, from the transconductor, the d_p node and the quad's steering. theta_rf_deg now puts that lag on the model's RF path, and `make leakage` then gave the model's IF DC within 2% of the transistors' at both lags.
 
-At ss_cold the free core compressed by 0.18 dB at −9 dBm, less than the 0.40 dB of the limiters' tanh alone. No fifth-order term can reduce that, so the bench leaves v_5 at its default there, and the model compresses more than the transistors' node.
+At ss_cold the free core compressed by 0.18 dB at −9 dBm, less than the 0.40 dB of the limiters' tanh alone. No fifth-order term can reduce that, so the bench leaves v_5 at its default there, and the model compresses more than the transistors' node. The followers were later returned to 27/0.13 µm, as the entry on the IM3 slope records, and the model bench refits on whichever circuit it is given.
