@@ -16,15 +16,15 @@ orrinjectmixer is a double-balanced active receive mixer for a 2.4 GHz CW and FM
 
 ## Results
 
-Every figure in this section comes from one run of `bash .ci/run` on a clean clone of commit 21aed01, with an empty HOME, which took {{CITIME}} on 8 cores. Each configuration in signoff/ ran whole. The core (rf_gm, quad and if_load) is drawn and extracted (capacitance only, fingers merged as the Layout section describes). The bias, lo_buffer and if_buffer blocks are schematics with junction areas and estimated wire loads, so signoff labels the mixer's rows "met on the schematic". The typical corner is tt, 1.2 V, 27 °C. The worst corner is the worst of tt, ss_cold (1.14 V, −20 °C, wcs), ss_hot (1.14 V, 85 °C, wcs) and ff_cold (1.26 V, −20 °C, bcs). doc/datasheet.md gives the same figures as a user of the IP reads them.
+Every figure in this section comes from one run of `bash .ci/run` on a clean clone of commit 21aed01, with an empty HOME, which took 41 minutes 37 s on 8 cores. Each configuration in signoff/ ran whole. The core (rf_gm, quad and if_load) is drawn and extracted (capacitance only, fingers merged as the Layout section describes). The bias, lo_buffer and if_buffer blocks are schematics with junction areas and estimated wire loads, so signoff labels the mixer's rows "met on the schematic". The typical corner is tt, 1.2 V, 27 °C. The worst corner is the worst of tt, ss_cold (1.14 V, −20 °C, wcs), ss_hot (1.14 V, 85 °C, wcs) and ff_cold (1.26 V, −20 °C, bcs). doc/datasheet.md gives the same figures as a user of the IP reads them.
 
 | configuration | verdict |
 |---|---|
 | signoff/core.toml | SIGNOFF PASS |
 | signoff/crossings.toml | SIGNOFF OPEN, iip3_crossings listed |
 | signoff/mismatch.toml | SIGNOFF PASS |
-| signoff/mixer.toml | {{MIXERVERDICT}} |
-| signoff/quadrature.toml | {{QUADVERDICT}} |
+| signoff/mixer.toml | SIGNOFF PASS |
+| signoff/quadrature.toml | SIGNOFF PASS |
 
 ### Mixer, extracted core (signoff/mixer.toml)
 
@@ -81,6 +81,28 @@ Twenty fixed seeds ran on the extracted core at the corners where matching costs
 | iip3_crossings | ≥ −4 dBm | | | | no figure, listed |
 
 ff_hot_low is ff at 85 °C and 1.14 V with bcs resistors, and ff_cold_wcs is ff at −20 °C and 1.26 V with wcs resistors. At ff_cold_wcs the iip3 bench refuses its figure, because the low-side IM3 slope is 3.408, just outside 2.6 to 3.4. Both intercepts it computed lie above −4 dBm (+4.66 and +2.81 dBm). Three follower designs moved that slope, and none met this row while keeping every locked row, as doc/failures.md records, so the row stays listed in signoff/pending with that figure. doc/crossings.md holds every bench at the four crossings, from `make crossings`.
+
+### Quadrature version (signoff/quadrature.toml)
+
+The quadrature version shares the transconductors between an I and a Q quad, each with its own IF load and followers, and makes four 25% LO phases in a transistor-level polyphase, limiter and gate chain. doc/quadrature.md describes its design and benches. Its configuration simulates every block as a schematic, with the specification's limits on the mixer's rows.
+
+| row | limit | tt | worst | where |
+|---|---|---|---|---|
+| gain_i: I channel conversion gain at −30 dBm | ≥ 6 dB | 8.69 dB | 8.37 dB | ss_hot |
+| gain_q: Q channel conversion gain at −30 dBm | ≥ 6 dB | 8.69 dB | 8.25 dB | ss_hot |
+| iip3: worse channel and side, −25 dBm per tone | ≥ −4 dBm | +2.74 dBm | +0.66 dBm | ss_hot |
+| p1db: worse channel | ≥ −14 dBm | −8.13 dBm | −9.84 dBm | ss_hot |
+| power: LO path included | ≤ 12 mW | 11.27 mW | (tt only) | |
+| loop_gain: largest over five quad states and both channels | < 0.8 | 0.100 | 0.101 | ff_cold |
+| settle: after a 10 µs supply ramp | ≤ 1 µs | 0.08 µs | 0.08 µs | tt, ss_cold, ss_hot |
+| saturation: least VDS − VDSAT at −14 dBm | ≥ 0 mV | 92.7 mV | 67.9 mV | ss_hot |
+| no_latch: IF DC shift after a −14 dBm burst | ≤ 5 mV | 0.000 mV | 0.000 mV | every corner |
+
+| printed figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| I/Q gain error | 0.001 dB | 0.236 dB | 0.113 dB | 0.088 dB |
+| I/Q phase error, from 90° | 0.020° | 0.221° | 0.134° | 0.046° |
+| least overlap of adjacent LO phases | 9.7 ps | 22.2 ps | 14.1 ps | 7.3 ps |
 
 ## Ports
 
@@ -351,7 +373,7 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 signoff/pending lists one row, the iip3 case at ff_cold_wcs that the bench refuses, with its intercepts and the reason it stays open. These parts are built but carry known limits.
 
 - The SFDR records run on the model fitted at tt alone, and no transistor run stands beside them beyond the leakage comparison of doc/leakage.md. The transistor curves exist at tt alone.
-- The quadrature version has no planted fault and no mismatch run, and its power at tt keeps {{QPOWERMARGIN}} of margin to its 12 mW row.
+- The quadrature version has no planted fault and no mismatch run, and its power at tt keeps 0.73 mW of margin to its 12 mW row.
 - The IF path's 1/f corner stays at 721 kHz. Longer followers brought it to 294 kHz but cost the locked iip3 row its figure at ss_cold.
 - Several benches take longer than the plan's 3 minutes at one corner, the mixer's iip3, p1db and startup and the quadrature version's iip3, p1db, startup and invariants.
 - doc/failures.md keeps each design failure met on the way, and the known weakness of the injected share at ss_cold. doc/design_review.rst keeps the review's findings and the test or run that covers each.

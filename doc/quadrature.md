@@ -42,7 +42,7 @@ The quad gate level is set from the conducting high level. A 25 % pulse whose me
 
 ### Results
 
-Every figure in this section comes from one run of `signoff run signoff/quadrature.toml` on commit 3f43f6e, which took 15 minutes 3 s with the configuration's runs in parallel on a machine that other simulations shared. The configuration is of kind models and simulates every block as a schematic with junction areas and estimated wire loads, so signoff labels each row "met on the schematic". It ended SIGNOFF PASS. The corners are the mixer's four, and the worst corner is the worst of tt, ss_cold, ss_hot and ff_cold.
+Every figure in this section comes from one run of `signoff run signoff/quadrature.toml` on commit 3f43f6e, which took 15 minutes 3 s with the configuration's runs in parallel on a machine that other simulations shared. The same configuration in `bash .ci/run` on a clean clone of commit 21aed01 printed the same figures for every row and for the I/Q errors and overlaps. The configuration is of kind models and simulates every block as a schematic with junction areas and estimated wire loads, so signoff labels each row "met on the schematic". It ended SIGNOFF PASS. The corners are the mixer's four, and the worst corner is the worst of tt, ss_cold, ss_hot and ff_cold.
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
