@@ -2,8 +2,11 @@
 
 # Places the kit's PCells for rf_gm, quad and if_load and draws their wiring
 # with explicit rectangles. Coordinates are in um, with the symmetry axis at
-# x = 0 and the bottom edge at y = 0. The x node lives on the left half and
-# the y node on the right half.
+# x = 0 and the bottom edge at y = 0. Above the quad the x node runs on the
+# left half and the y node on the right half. The quad and the transconductors
+# are common-centroid, and the script prints the centroid offsets of every
+# matched group and writes them with each unit's position to
+# build/layout/units.json.
 
 import json
 import os
@@ -12,13 +15,14 @@ import subprocess
 import sys
 
 import gdstk
+import numpy
 
 # Device sizes, equal to the values in cells/*.spice
 SIZES = {
     "couple": {"file": "rf_gm", "instances": ["xcouple_p", "xcouple_n"], "w": 26.0, "l": 26.0},
     "feed": {"file": "rf_gm", "instances": ["xfeed_p", "xfeed_n"], "w": 0.5, "l": 9.3},
     "gm": {"file": "rf_gm", "instances": ["xgm_p", "xgm_n"], "w": 24.0, "l": 0.13, "ng": 24},
-    "switch": {"file": "quad", "instances": ["xsw_px", "xsw_py", "xsw_ny", "xsw_nx"], "w": 60.0, "l": 0.13, "ng": 30},
+    "switch": {"file": "quad", "instances": ["xsw_px", "xsw_py", "xsw_ny", "xsw_nx"], "w": 120.0, "l": 0.13, "ng": 60},
     "load": {"file": "if_load", "instances": ["xload_x", "xload_y"], "w": 4.0, "l": 6.5},
     "inject": {"file": "if_load", "instances": ["xinject_x", "xinject_y"], "w": 225.0, "l": 0.5, "ng": 45},
     "rb": {"file": "if_load", "instances": ["xrb_x", "xrb_y"], "w": 1.0, "l": 4.9},
@@ -30,6 +34,20 @@ SIZES = {
 # Fingers in each drawn unit of gm and of the injectors; each switch is
 # drawn in two halves
 UNIT_FINGERS = {"gm": 4, "inject": 5}
+
+# Injector slots, bottom row first, centred on the axis at one pitch: x and y
+# are units of xinject_x and xinject_y and d a dummy tied to vdd. A device of
+# 45 fingers has an odd number of units of any size, so no symmetry of two
+# rows maps each device onto itself. Here both devices have five units in the
+# bottom row and four in the top row, and in each row their positions from
+# the axis add up to zero, so both share one centroid.
+INJECT_ROWS = ["xyyxydxxyxy", "xyyxdyxxy"]
+
+# Least switch finger width that leaves room for two drain heights
+SWITCH_FINGER_MIN = 1.94
+
+# Distance of the x and y trunks from the axis above the quad
+TRUNK_X = 9.95
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(ROOT, "build")
@@ -64,9 +82,23 @@ def check_sizes():
     for role, fingers in UNIT_FINGERS.items():
         if SIZES[role]["ng"] % fingers:
             sys.exit(f"layout: {role} has {SIZES[role]['ng']} fingers, no multiple of {fingers}")
-    if SIZES["switch"]["ng"] % 2:
-        sys.exit("layout: each switch needs an even number of fingers for its two halves")
+    for member in ("x", "y"):
+        placed = "".join(INJECT_ROWS).count(member) * UNIT_FINGERS["inject"]
+        if placed != SIZES["inject"]["ng"]:
+            sys.exit(f"layout: INJECT_ROWS place {placed} fingers of injector {member}, not {SIZES['inject']['ng']}")
+    check_placement()
     print("layout: device sizes equal cells/*.spice")
+
+
+def check_placement():
+    """Stop unless the switches and transconductors split symmetrically."""
+    switch, gm = SIZES["switch"], SIZES["gm"]
+    if switch["ng"] % 2 or switch["ng"] < 16:
+        sys.exit(f"layout: a switch of {switch['ng']} fingers does not split into two halves of 8 or more")
+    if switch["w"] / switch["ng"] < SWITCH_FINGER_MIN:
+        sys.exit(f"layout: switch fingers under {SWITCH_FINGER_MIN} um leave no room for two drain heights")
+    if (gm["ng"] // UNIT_FINGERS["gm"]) % 2:
+        sys.exit("layout: each transconductor needs an even number of units to mirror about the axis")
 
 
 def number(value):
@@ -116,6 +148,7 @@ class Drawing:
         self.cell = gdstk.Cell("core")
         self.pcells = pcells
         self.references = {}
+        self.units = []
 
     def rect(self, layer, x0, y0, x1, y1):
         """Draw one rectangle."""
@@ -151,11 +184,42 @@ class Drawing:
         self.cell.add(gdstk.Reference(device, (x, y), x_reflection=x_reflection))
         self.references[device.name] = device
 
+    def record(self, group, member, cell, x, y, x_reflection=False, fingers=0):
+        """Record a placed unit of a matched group with its centroid.
+
+        A MOS unit's centroid and area are those of its channels, Activ under
+        GatPoly in the PCell, and any other unit's are those of its bounding box.
+        """
+        if fingers:
+            channels = gdstk.boolean(cell.get_polygons(layer=ACTIV[0], datatype=ACTIV[1]),
+                                     cell.get_polygons(layer=GATPOLY[0], datatype=GATPOLY[1]), "and")
+        else:
+            (x0, y0), (x1, y1) = cell.bounding_box()
+            channels = [gdstk.rectangle((x0, y0), (x1, y1))]
+        area = sum(polygon.area() for polygon in channels)
+        cx = sum(polygon.area() * centroid(polygon)[0] for polygon in channels) / area
+        cy = sum(polygon.area() * centroid(polygon)[1] for polygon in channels) / area
+        self.units.append({
+            "group": group, "member": member, "cell": cell.name, "fingers": fingers,
+            "x": x + cx, "y": y - cy if x_reflection else y + cy, "area": area,
+        })
+
     def label(self, text, level, x, y, size=0.4):
         """Label a port on metal in the top cell."""
         layer = TOPMETAL1_PIN if level == "top" else (METAL[level][0], PIN_DATATYPE)
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
         self.cell.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=layer[1]))
+
+
+def centroid(polygon):
+    """Area centroid of a simple polygon."""
+    points = polygon.points
+    following = numpy.roll(points, -1, axis=0)
+    cross = points[:, 0] * following[:, 1] - following[:, 0] * points[:, 1]
+    area = cross.sum() / 2
+    x = ((points[:, 0] + following[:, 0]) * cross).sum() / (6 * area)
+    y = ((points[:, 1] + following[:, 1]) * cross).sum() / (6 * area)
+    return x, y
 
 
 class Row:
@@ -165,8 +229,10 @@ class Row:
     flipped row has its gate bar below and an unflipped one above.
     """
 
-    def __init__(self, drawing, units, base, finger_width, length, flip):
-        # Each unit is (cell, x of its left active edge, fingers, tag)
+    def __init__(self, drawing, units, base, finger_width, length, flip, group=None):
+        # Each unit is (cell, x of its left active edge, fingers, tag); the
+        # units of a named group are recorded, all but the dummies (tag vss
+        # or vdd)
         self.drawing = drawing
         self.units = units
         self.base = base
@@ -174,6 +240,7 @@ class Row:
         self.length = length
         self.pitch = length + 0.38
         self.flip = flip
+        self.group = group
 
     def at(self, offset):
         """Turn an offset into y."""
@@ -191,10 +258,10 @@ class Row:
         """Place the units and draw their gate bars."""
         for unit in self.units:
             cell, left, fingers, tag = unit
-            if self.flip:
-                self.drawing.place(cell, left, self.base + self.width, x_reflection=True)
-            else:
-                self.drawing.place(cell, left, self.base)
+            y = self.base + self.width if self.flip else self.base
+            self.drawing.place(cell, left, y, x_reflection=self.flip)
+            if self.group and tag not in ("vss", "vdd"):
+                self.drawing.record(self.group, tag, cell, left, y, self.flip, fingers)
             self.gate_bar(unit)
 
     def gate_bar(self, unit):
@@ -302,7 +369,6 @@ def draw_core(pcells):
     inject_finger = inject["w"] / inject["ng"]
     inject_pitch = inject["l"] + 0.38
     inject_fingers = UNIT_FINGERS["inject"]
-    inject_units = inject["ng"] // inject_fingers
     inject_width = inject_fingers * inject_pitch + 0.3
     gm_cell = pcells.get("nmos", w=gm_finger * gm_fingers, l=gm["l"], ng=gm_fingers)
     gm_dummy = pcells.get("nmos", w=gm_finger, l=gm["l"], ng=1)
@@ -312,27 +378,37 @@ def draw_core(pcells):
     clamp = SIZES["clamp"]
     clamp_cell = pcells.get("nmos", w=clamp["w"], l=clamp["l"], ng=clamp["ng"])
     axis_gap, gap, dummy_gap = 3.0, 1.0, 0.6
-    ring_half = 26.0
-    trunk_d = 0.8
+    trunk_d = 1.2
+    trunk_x = -TRUNK_X
     print("layout: PCells ready")
 
+    # Quad columns, and the substrate ring wide enough for them
+    columns = [
+        -axis_gap / 2 - 2 * half_width - gap,
+        -axis_gap / 2 - half_width,
+        axis_gap / 2,
+        axis_gap / 2 + half_width + gap,
+    ]
+    ring_half = max(26.0, round(columns[3] + half_width + 7.6, 1))
+
     # ---------------- bottom: transconductors over the vss bus ----------------
+    # Units mirrored about the axis, p n p ... n | n ... n p, so that xgm_p and
+    # xgm_n share their centroid
     bus_bottom, bus_top = 2.6, 4.4
     gm_y = 5.0
     units = []
-    for index in range(2 * gm_units):
-        position = index % gm_units
-        if index < gm_units:
-            x = -axis_gap / 2 - (gm_units - position) * gm_width - (gm_units - 1 - position) * gap
-        else:
-            x = axis_gap / 2 + position * (gm_width + gap)
-        units.append((gm_cell, x, gm_fingers, "p" if index % 2 == 0 else "n"))
+    for position in range(gm_units):
+        x = -axis_gap / 2 - (gm_units - position) * gm_width - (gm_units - 1 - position) * gap
+        units.append((gm_cell, x, gm_fingers, "p" if position % 2 == 0 else "n"))
+    for position in range(gm_units):
+        mirror = units[gm_units - 1 - position]
+        units.append((gm_cell, axis_gap / 2 + position * (gm_width + gap), gm_fingers, mirror[3]))
     dummy_width = gm_pitch + 0.3
     gm_dummies = [
         (gm_dummy, units[0][1] - dummy_gap - dummy_width, 1, "vss"),
         (gm_dummy, units[-1][1] + gm_width + dummy_gap, 1, "vss"),
     ]
-    gm_row = Row(d, units + gm_dummies, gm_y, gm_finger, gm["l"], flip=False)
+    gm_row = Row(d, units + gm_dummies, gm_y, gm_finger, gm["l"], flip=False, group="transconductors")
     gm_row.draw()
 
     # Sources down to the bus on Metal1
@@ -354,28 +430,60 @@ def draw_core(pcells):
     for unit in units:
         drain_strap[unit[1]] = gm_row.strap([unit], "drain", gm_finger / 2)
 
-    # Gate lines: g_p near on Metal3, g_n far on Metal2
+    # Gate lines on Metal3, g_p near left of the axis and far right of it, g_n
+    # the other way round, with Metal2 stubs from the bars
     gate_near, gate_far = gm_y + gm_finger + 1.3, gm_y + gm_finger + 2.2
     couple = SIZES["couple"]
-    couple_x = 45.0
-    feed_x = 28.2
+    couple_x = ring_half + 19.0
+    feed_x = ring_half + 2.2
     tab_x = couple_x - couple["w"] / 2 - 0.6 - 0.45
     p_units = [u for u in units if u[3] == "p"]
     n_units = [u for u in units if u[3] == "n"]
-    lines = [
-        ("g_p", 3, gate_near, -tab_x, max(gm_row.gate_x(u, 0) for u in p_units) + 0.3),
-        ("g_n", 2, gate_far, min(gm_row.gate_x(u, 0) for u in n_units) - 0.3, tab_x),
-    ]
-    gate_pair(d, lines, [("g_" + u[3], gm_row.gate_x(u, 0), gm_row.bar_y()) for u in units])
+    centre_x = {unit[1]: unit[1] + gm_width / 2 for unit in units}
+    reach = max(abs(centre_x[u[1]]) for u in units) + 0.25
+    cross = 0.9
+    gate_line = {"g_p": lambda x: gate_near if x < 0 else gate_far, "g_n": lambda x: gate_far if x < 0 else gate_near}
+    d.hwire(3, -tab_x, 0.0, gate_near, 0.5)
+    d.vwire(3, 0.0, gate_near - 0.25, gate_far + 0.25, 0.5)
+    d.hwire(3, 0.0, reach, gate_far, 0.5)
+    d.hwire(3, -reach, -cross, gate_far, 0.5)
+    d.hwire(3, cross, tab_x, gate_near, 0.5)
 
-    # Drain lines: d_p near, d_n far, both on Metal3 with Metal4 stubs
-    drain_near, drain_far = gate_far + 1.1, gate_far + 2.2
-    d.hwire(3, min(u[1] for u in p_units), max(u[1] + gm_width for u in p_units), drain_near, 0.6)
-    d.hwire(3, min(u[1] for u in n_units), max(u[1] + gm_width for u in n_units), drain_far, 0.6)
+    # Cross g_n under g_p on Metal2
+    middle = (gate_near + gate_far) / 2
+    d.via(2, -cross, gate_far)
+    d.vwire(2, -cross, middle, gate_far, 0.4)
+    d.hwire(2, -cross - 0.2, cross + 0.2, middle, 0.4)
+    d.vwire(2, cross, gate_near, middle, 0.4)
+    d.via(2, cross, gate_near)
     for unit in units:
-        x = gm_row.strip_x(unit, gm_fingers - 1)
+        x = centre_x[unit[1]]
+        y = gate_line["g_" + unit[3]](x)
+        d.via(1, x, gm_row.bar_y())
+        d.vwire(2, x, gm_row.bar_y(), y, 0.3)
+        d.via(2, x, y)
+
+    # Drain lines on Metal3 with Metal4 stubs, twisted on the axis like the
+    # gate lines: d_p near left of the axis and far right of it
+    drain_near, drain_far = gate_far + 1.1, gate_far + 2.2
+    drain_line = {"p": lambda x: drain_near if x < 0 else drain_far, "n": lambda x: drain_far if x < 0 else drain_near}
+    d.hwire(3, min(u[1] for u in p_units), 0.0, drain_near, 0.6)
+    d.vwire(3, 0.0, drain_near - 0.3, drain_far + 0.3, 0.6)
+    d.hwire(3, 0.0, max(u[1] + gm_width for u in p_units), drain_far, 0.6)
+    d.hwire(3, min(u[1] for u in n_units), -cross + 0.1, drain_far, 0.6)
+    d.hwire(3, cross - 0.1, max(u[1] + gm_width for u in n_units), drain_near, 0.6)
+
+    # Cross d_n under d_p on Metal2
+    middle = (drain_near + drain_far) / 2
+    d.via(2, -cross, drain_far)
+    d.vwire(2, -cross, middle, drain_far, 0.4)
+    d.hwire(2, -cross - 0.2, cross + 0.2, middle, 0.4)
+    d.vwire(2, cross, drain_near, middle, 0.4)
+    d.via(2, cross, drain_near)
+    for unit in units:
+        x = gm_row.strip_x(unit, gm_fingers - 1 if unit[1] < 0 else 1)
         y = drain_strap[unit[1]]
-        target = drain_near if unit[3] == "p" else drain_far
+        target = drain_line[unit[3]](x)
         d.stack(x, y, 2, 4)
         d.vwire(4, x, y, target, 0.4)
         d.via(3, x, target)
@@ -394,9 +502,8 @@ def draw_core(pcells):
         d.rect(TOPMETAL1, centre - 1.0, 0.0, centre + 1.0, couple_bottom + 2.0)
         d.label(rf, "top", centre, 0.6)
 
-        # Bottom plate tab on Metal5 to the gate line
-        level = 3 if net == "g_p" else 2
-        line_y = gate_near if net == "g_p" else gate_far
+        # Bottom plate tab on Metal5 to the gate line, near on either side
+        level, line_y = 3, gate_near
         plate_edge = side * (couple_x - couple["w"] / 2 - 0.6)
         d.metal(5, plate_edge, line_y - 0.5, side * (tab_x - 0.4), line_y + 0.5)
         d.rect(VIA[4], side * tab_x - 0.095, line_y - 0.095, side * tab_x + 0.095, line_y + 0.095)
@@ -422,17 +529,15 @@ def draw_core(pcells):
     d.label("vb_rf", 2, 0.0, 1.5)
 
     # ---------------- middle: the switching quad ----------------
-    # Top row px nx | py ny over bottom row nx px | ny py: by gate, ABBA over BAAB
+    # Each switch in two halves placed point-symmetrically about the array
+    # centre: top row px nx | py ny over bottom row ny py | nx px. Every switch
+    # then has its centroid at the centre, d_p and d_n alternate along each
+    # row, and each row holds both drains, x and y, on both halves.
     lo_far_bottom = drain_far + 2.4
     lo_near_bottom = lo_far_bottom + 0.9
     bottom_y = lo_near_bottom + 1.4
     top_y = bottom_y + switch_finger + 3.4
-    columns = [
-        -axis_gap / 2 - 2 * half_width - gap,
-        -axis_gap / 2 - half_width,
-        axis_gap / 2,
-        axis_gap / 2 + half_width + gap,
-    ]
+
     # Drain, gate and source of each switch
     switches = {
         "px": ("x", "gate_p", "d_p"),
@@ -440,52 +545,101 @@ def draw_core(pcells):
         "py": ("y", "gate_n", "d_p"),
         "ny": ("y", "gate_p", "d_n"),
     }
-    orders = {"top": ["px", "nx", "py", "ny"], "bottom": ["nx", "px", "ny", "py"]}
+    top_order = ["px", "nx", "py", "ny"]
+    orders = {"top": top_order, "bottom": top_order[::-1]}
     quad_dummy_width = switch_pitch + 0.3
     dummy_x = [columns[0] - dummy_gap - quad_dummy_width, columns[3] + half_width + dummy_gap]
     rows = {}
     for name, base, flip in (("bottom", bottom_y, True), ("top", top_y, False)):
         row_units = [(half_cell, columns[k], half_fingers, orders[name][k]) for k in range(4)]
         row_dummies = [(switch_dummy, x, 1, "vss") for x in dummy_x]
-        row = Row(d, row_units + row_dummies, base, switch_finger, switch["l"], flip)
+        row = Row(d, row_units + row_dummies, base, switch_finger, switch["l"], flip, group="quad")
         row.draw()
         rows[name] = (row, row_units, row_dummies)
 
-    # Drain straps on the gate side, source straps on the channel side
-    trunk_x = -axis_gap / 2 - half_width - gap / 2
+    # Drain straps at the outer height, tapped onto Metal3 lines inside the
+    # active. A row whose x units lie on the left, beside the x trunk, has a
+    # straight line for each node. In the other row each node's line runs
+    # back to its trunk at the inner height, and the two cross on the axis
+    # with x under y on Metal2, so that the drawing stays a mirror image with
+    # x and y swapped but for the crossing. The net on Metal2 there couples
+    # more to the nearer LO line of the pair below, gate_p, and x takes that
+    # share because the rest of the core already couples y more to gate_p
+    # (doc/layout.md).
+    quad_left = min(columns[0] - 0.2, trunk_x - 0.25)
+    quad_right = max(columns[3] + half_width + 0.2, -trunk_x + 0.25)
+    outer, inner = switch_finger - 0.3, switch_finger - 1.0
+    edge, bend, rise = axis_gap / 2 - 0.2, 0.5, 1.2
+    for name, (row, row_units, row_dummies) in rows.items():
+        for unit in row_units:
+            y = row.strap([unit], "drain", outer)
+            for index in range(1, half_fingers + 1, 2):
+                d.via(2, row.strip_x(unit, index), y)
+        strap_y, return_y = row.at(outer), row.at(inner)
+        if switches[row_units[0][3]][0] == "x":
+            d.hwire(3, quad_left, -edge, strap_y, 0.4)
+            d.hwire(3, edge, quad_right, strap_y, 0.4)
+            d.via(3, trunk_x, strap_y)
+            d.via(3, -trunk_x, strap_y)
+            continue
+
+        # y from the left half to the right trunk on Metal3
+        d.hwire(3, quad_left, -bend + 0.2, strap_y, 0.4)
+        d.vwire(3, -bend, strap_y, return_y, 0.4)
+        d.hwire(3, -bend - 0.2, -trunk_x + 0.25, return_y, 0.4)
+        d.via(3, -trunk_x, return_y)
+
+        # x from the right half to the left trunk, under y on Metal2
+        d.hwire(3, bend - 0.2, quad_right, strap_y, 0.4)
+        d.via(2, bend, strap_y)
+        d.vwire(2, bend, strap_y, return_y, 0.4)
+        d.hwire(2, -rise - 0.2, bend + 0.2, return_y, 0.4)
+        d.via(2, -rise, return_y)
+        d.hwire(3, trunk_x - 0.25, -rise + 0.2, return_y, 0.4)
+        d.via(3, trunk_x, return_y)
+        trunk_bottom = min(strap_y, return_y) - 0.25
+
+    # Source straps on the channel side, each stub the mirror image of its
+    # partner's across the axis
     channel_low = bottom_y + switch_finger + 1.15
     channel_high = channel_low + 1.1
-    source_line = {"d_p": channel_low, "d_n": channel_high}
+    source_line = {"d_p": lambda x: channel_low if x < 0 else channel_high,
+                   "d_n": lambda x: channel_high if x < 0 else channel_low}
     for name, (row, row_units, row_dummies) in rows.items():
-        for side, half in ((-1, row_units[:2]), (1, row_units[2:])):
-            y = row.strap(half, "drain", switch_finger - 0.3)
-            d.stack(side * -trunk_x, y, 2, 4)
         for unit in row_units:
             y = row.strap([unit], "source", 0.3)
             net = switches[unit[3]][2]
-            x = unit[1] + 1.2 if name == "top" else unit[1] + half_width - 1.2
-            d.vwire(2, x, y, source_line[net], 0.3)
-            d.via(2, x, source_line[net])
+            x = unit[1] + 1.2 if (name == "top") == (unit[1] < 0) else unit[1] + half_width - 1.2
+            d.vwire(2, x, y, source_line[net](x), 0.3)
+            d.via(2, x, source_line[net](x))
 
-    # Channel lines d_p and d_n on Metal3, fed by trunks from the drain lines
-    quad_left = columns[0] - 0.2
-    quad_right = columns[3] + half_width + 0.2
-    d.hwire(3, quad_left, quad_right, channel_low, 0.5)
-    d.hwire(3, quad_left, quad_right, channel_high, 0.5)
-    d.vwire(4, -trunk_d, drain_near, channel_low, 0.5)
-    d.via(3, -trunk_d, drain_near)
-    d.via(3, -trunk_d, channel_low)
-    d.vwire(4, trunk_d, drain_far, channel_high, 0.5)
-    d.via(3, trunk_d, drain_far)
-    d.via(3, trunk_d, channel_high)
+    # Channel lines on Metal3, d_p low left of the axis and high right of it,
+    # d_n crossing under on Metal2, both fed at the low line by trunks from
+    # the drain lines
+    d.hwire(3, quad_left, 0.0, channel_low, 0.5)
+    d.vwire(3, 0.0, channel_low - 0.25, channel_high + 0.25, 0.5)
+    d.hwire(3, 0.0, quad_right, channel_high, 0.5)
+    d.hwire(3, quad_left, -cross + 0.1, channel_high, 0.5)
+    d.hwire(3, cross - 0.1, quad_right, channel_low, 0.5)
+    middle = (channel_low + channel_high) / 2
+    d.via(2, -cross, channel_high)
+    d.vwire(2, -cross, middle, channel_high, 0.4)
+    d.hwire(2, -cross - 0.2, cross + 0.2, middle, 0.4)
+    d.vwire(2, cross, channel_low, middle, 0.4)
+    d.via(2, cross, channel_low)
+    for x in (-trunk_d, trunk_d):
+        d.vwire(4, x, drain_near, channel_low, 0.5)
+        d.via(3, x, drain_near)
+        d.via(3, x, channel_low)
 
     # Quad dummies: every terminal on the substrate ring's sides
     for name, (row, row_units, row_dummies) in rows.items():
         row.tie_dummy(row_dummies[0], -(row_dummies[0][1] + ring_half - 0.5))
         row.tie_dummy(row_dummies[1], ring_half - 0.5 - (row_dummies[1][1] + quad_dummy_width))
 
-    # LO pairs beyond each row, twisted where they pass the x and y trunks
+    # LO pairs beyond each row, twisted in the gaps between the halves
     lo_side = ring_half - 3.0
+    twist_x = axis_gap / 2 + half_width + gap / 2
     near_top = top_y + switch_finger + 1.3
     far_top = near_top + 0.9
     # The two pairs swap metals, so that each net has the same share of Metal2
@@ -495,7 +649,7 @@ def draw_core(pcells):
         (lo_near_bottom, lo_far_bottom, "bottom", "gate_n", "gate_p"),
     ):
         row, row_units, _ = rows[name]
-        segments, jogs = twisted_lines(first, second, near, far, -lo_side, lo_side, [trunk_x, -trunk_x])
+        segments, jogs = twisted_lines(first, second, near, far, -lo_side, lo_side, [-twist_x, twist_x])
 
         # gate_p reaches the left side and gate_n the right side
         trimmed = []
@@ -545,8 +699,8 @@ def draw_core(pcells):
     # ---------------- top: limiters ----------------
     limit_y = ring_top + 1.5
     clamp_width = clamp["ng"] * (clamp["l"] + 0.38) + 0.3
-    clamp_units = [(clamp_cell, -4.0 - clamp_width, 1, "x"), (clamp_cell, 4.0, 1, "y")]
-    limiters = Row(d, clamp_units, limit_y, clamp["w"], clamp["l"], flip=True)
+    clamp_units = [(clamp_cell, -0.5 - clamp_width, 1, "x"), (clamp_cell, 0.5, 1, "y")]
+    limiters = Row(d, clamp_units, limit_y, clamp["w"], clamp["l"], flip=True, group="limiters")
     limiters.draw()
     line_a = limit_y + clamp["w"] + 0.8
     line_b = line_a + 1.0
@@ -573,18 +727,21 @@ def draw_core(pcells):
     d.via(3, -trunk_x, line_b)
 
     # ---------------- top: resistor bank ----------------
-    # Left of the axis RB_x, RC_y, RL_x, with mirrored partners on the right and
-    # a dummy strip between every two
+    # Each RL in two parallel halves of half its width, x y | y x about the
+    # axis, so that both share their centroid. Beyond them on each side RC and
+    # RB, mirrored, with a dummy strip between every two.
     bank_y = line_b + 2.6
     load, rb, rc = SIZES["load"], SIZES["rb"], SIZES["rc"]
-    load_x = 0.5 + 1.0 + load["w"] / 2
-    dummy_load_x = load_x + load["w"] / 2 + 1.5
+    load_half = load["w"] / 2
+    load_inner = 0.5 + load_half / 2
+    load_outer = load_inner + load_half + 1.0
+    load_halves = [(-load_outer, "x"), (-load_inner, "y"), (load_inner, "y"), (load_outer, "x")]
+    dummy_load_x = load_outer + load_half / 2 + 1.5
     rc_x = dummy_load_x + 2.0
     dummy_rc_x = rc_x + 2.0
     rb_x = dummy_rc_x + 2.0
     dummy_rb_x = rb_x + 2.0
     bank = [
-        (0.0, pcells.get("rppd", w=1.0, l=load["l"], b=0), 1.0, load["l"]),
         (-dummy_load_x, pcells.get("rppd", w=1.0, l=load["l"], b=0), 1.0, load["l"]),
         (dummy_load_x, pcells.get("rppd", w=1.0, l=load["l"], b=0), 1.0, load["l"]),
         (-dummy_rc_x, pcells.get("rppd", w=1.0, l=rc["l"], b=0), 1.0, rc["l"]),
@@ -597,20 +754,16 @@ def draw_core(pcells):
     for x, cell, w, length in bank:
         d.place(cell, x - w / 2, bank_y)
         d.rect(METAL[1], x - 0.15, ring_top - 0.5, x + 0.15, bank_y + length + 0.43)
+    load_cell = pcells.get("rppd", w=load_half, l=load["l"], b=0)
+    for x, member in load_halves:
+        d.place(load_cell, x - load_half / 2, bank_y)
+        d.record("loads", member, load_cell, x - load_half / 2, bank_y)
     resistors = {}
     for side, suffix in ((-1, "x"), (1, "y")):
-        other = "y" if suffix == "x" else "x"
-        for name, size, x in (("load", load, load_x), ("rc", rc, rc_x), ("rb", rb, rb_x)):
-            d.place(pcells.get("rppd", w=size["w"], l=size["l"], b=0), side * x - size["w"] / 2, bank_y)
+        for name, size, x in (("rc", rc, rc_x), ("rb", rb, rb_x)):
+            resistor = pcells.get("rppd", w=size["w"], l=size["l"], b=0)
+            d.place(resistor, side * x - size["w"] / 2, bank_y)
             resistors[(name, suffix)] = (side * x, bank_y - 0.28, bank_y + size["l"] + 0.28)
-
-        # RL and RC bottoms on the node of this half
-        load_bottom = resistors[("load", suffix)]
-        rc_bottom = resistors[("rc", suffix)]
-        d.via(1, load_bottom[0], load_bottom[1])
-        d.via(1, rc_bottom[0], rc_bottom[1])
-        d.hwire(2, load_bottom[0], side * -trunk_x, bank_y - 0.28, 0.4)
-        d.stack(side * -trunk_x, bank_y - 0.28, 2, 4)
 
         # RB bottoms on v_inj
         rb_bottom = resistors[("rb", suffix)]
@@ -620,10 +773,27 @@ def draw_core(pcells):
     d.hwire(3, -rb_x, rb_x, bank_y - 1.6, 0.5)
     d.label("v_inj", 3, 0.0, bank_y - 1.6)
 
+    # x on Metal3 at the pads, from its trunk over the left RC to both x halves
+    pad_y, y_line = bank_y - 0.28, bank_y - 0.9
+    d.hwire(3, trunk_x - 0.25, load_outer + 0.2, pad_y, 0.4)
+    d.via(3, trunk_x, pad_y)
+    for x in (-rc_x, -load_outer, load_outer):
+        d.stack(x, pad_y, 1, 3)
+
+    # y on Metal2 below the pads, from both y halves and the right RC to its trunk
+    d.hwire(2, -load_inner - 0.15, -trunk_x + 0.2, y_line, 0.4)
+    for x in (-load_inner, load_inner, rc_x):
+        d.via(1, x, pad_y)
+        d.vwire(2, x, pad_y, y_line, 0.3)
+    d.stack(-trunk_x, y_line, 2, 4)
+
     # ---------------- top: injectors in one NWell ----------------
-    # Row A x B x ... over B A B ..., drains on the channel side, gates outside
+    # Two rows of the slots in INJECT_ROWS, drains on the channel side, gates
+    # outside; the ring leaves 2.25 um beside the longer row
     well_bottom = bank_y + rc["l"] + 2.0
-    inject_ring = 27.0
+    slot = inject_width + 0.8
+    span = max(len(pattern) for pattern in INJECT_ROWS) * slot - 0.8
+    inject_ring = round(span / 2 + 2.25, 2)
     tie = 1.0
     gate_far_low = well_bottom + 1.6
     gate_near_low = gate_far_low + 0.9
@@ -634,19 +804,32 @@ def draw_core(pcells):
     gate_near_high = row2_y + inject_finger + 1.3
     gate_far_high = gate_near_high + 0.9
     well_top = gate_far_high + 1.6
-    span = inject_units * inject_width + (inject_units - 1) * 0.8
     inject_rows = []
     for index, (base, flip) in enumerate(((row1_y, True), (row2_y, False))):
-        row_units = []
-        for k in range(inject_units):
-            tag = "x" if (k + index) % 2 == 0 else "y"
-            row_units.append((inject_cell, -span / 2 + k * (inject_width + 0.8), inject_fingers, tag))
-        row = Row(d, row_units, base, inject_finger, inject["l"], flip)
+        pattern = INJECT_ROWS[index]
+        row_units, row_dummies = [], []
+        for k, letter in enumerate(pattern):
+            left = round((k - (len(pattern) - 1) / 2) * slot - inject_width / 2, 3)
+            if letter == "d":
+                row_dummies.append((inject_cell, left, inject_fingers, "vdd"))
+            else:
+                row_units.append((inject_cell, left, inject_fingers, letter))
+        row = Row(d, row_units + row_dummies, base, inject_finger, inject["l"], flip, group="injectors")
         row.draw()
         inject_rows.append((row, row_units))
 
         # Sources on vdd to the ring, drains into the channel
-        row.strap(row_units, "source", inject_finger - 0.5, extend=(inject_ring + tie / 2 - span / 2, inject_ring + tie / 2 - span / 2))
+        half = -min(unit[1] for unit in row_units + row_dummies)
+        reach = inject_ring + tie / 2 - half
+        strap_offset = inject_finger - 0.5
+        row.strap(row_units + row_dummies, "source", strap_offset, extend=(reach, reach))
+
+        # Dummies: drains onto the source strap, the gate bar onto strip 0
+        for unit in row_dummies:
+            row.strap([unit], "drain", strap_offset)
+            x0 = row.strip_x(unit, 0) - 0.08
+            d.rect(METAL[1], x0, row.at(inject_finger - 0.3), x0 + 0.16, row.at(inject_finger + 0.49))
+            d.rect(METAL[1], x0, row.at(inject_finger + 0.23), row.gate_x(unit, 0), row.at(inject_finger + 0.49))
         for unit in row_units:
             y = row.strap([unit], "drain", 0.5)
             target = inject_channel_low if unit[3] == "x" else inject_channel_high
@@ -689,8 +872,8 @@ def draw_core(pcells):
         y = row.at(inject_finger - 0.5)
         d.via(1, -inject_ring - tie / 2, y)
         d.via(1, inject_ring + tie / 2, y)
-    for side in (-1, 1):
-        x, _, top = resistors[("load", "x" if side < 0 else "y")]
+    for x, _ in load_halves:
+        top = bank_y + load["l"] + 0.28
         d.stack(x, top, 1, 4)
         d.vwire(4, x, top, well_bottom + tie / 2, 0.5)
         d.stack(x, well_bottom + tie / 2, 1, 4)
@@ -714,21 +897,55 @@ def draw_core(pcells):
 
     # x and y trunks from the quad to the top edge
     top_edge = pole_bottom + pole["l"] + 3.0
-    quad_drain_low = rows["bottom"][0].at(switch_finger - 0.3)
     for side, net in ((-1, "x"), (1, "y")):
-        d.vwire(4, side * -trunk_x, quad_drain_low, top_edge, 0.5)
+        d.vwire(4, side * -trunk_x, trunk_bottom, top_edge, 0.5)
         d.label(net, 4, side * -trunk_x, top_edge - 0.3)
 
     left = -couple_x - couple["w"] / 2 - 0.6
     print(f"layout: core drawn, {2 * abs(left):.1f} x {top_edge:.1f} um")
-    return d.cell, (2 * abs(left), top_edge)
+    return d.cell, (2 * abs(left), top_edge), d.units
+
+
+# Matched groups and the order their members are printed in
+GROUPS = {
+    "quad": ["px", "py", "ny", "nx"],
+    "transconductors": ["p", "n"],
+    "injectors": ["x", "y"],
+    "loads": ["x", "y"],
+    "limiters": ["x", "y"],
+}
+
+
+def centroid_offsets(units):
+    """Offset of each member's centroid from its group's, as (dx, dy) in um."""
+    offsets = {}
+    for group, members in GROUPS.items():
+        chosen = [unit for unit in units if unit["group"] == group]
+        if {unit["member"] for unit in chosen} != set(members):
+            sys.exit(f"layout: the {group} group holds {sorted({unit['member'] for unit in chosen})}, not {members}")
+        area = sum(unit["area"] for unit in chosen)
+        centre = [sum(unit["area"] * unit[axis] for unit in chosen) / area for axis in ("x", "y")]
+        offsets[group] = {}
+        for member in members:
+            own = [unit for unit in chosen if unit["member"] == member]
+            own_area = sum(unit["area"] for unit in own)
+            offsets[group][member] = [sum(unit["area"] * unit[axis] for unit in own) / own_area - centre[k]
+                                      for k, axis in enumerate(("x", "y"))]
+    return offsets
 
 
 def main():
     check_sizes()
     pcells = PCells()
-    cell, size = draw_core(pcells)
+    cell, size, units = draw_core(pcells)
     print(f"layout: {pcells.generated} PCells generated, {len(pcells.cells)} in use")
+
+    # Print the centroid offsets of the matched groups
+    offsets = centroid_offsets(units)
+    print("layout: centroid offsets from each group's centre, dx and dy in um")
+    for group, members in offsets.items():
+        text = "  ".join(f"{member} {round(dx, 4) + 0.0:+.4f} {round(dy, 4) + 0.0:+.4f}" for member, (dx, dy) in members.items())
+        print(f"layout:   {group:16s} {text}")
 
     # Write the GDS with every PCell as a subcell
     library = gdstk.Library("core", unit=1e-6, precision=1e-9)
@@ -737,6 +954,13 @@ def main():
     path = os.path.join(BUILD, "gds", "core.gds")
     library.write_gds(path)
     print(f"layout: wrote {os.path.relpath(path, ROOT)}, area {size[0] * size[1]:.0f} um2")
+
+    # Write the units and offsets for the gradient netlist
+    os.makedirs(os.path.join(BUILD, "layout"), exist_ok=True)
+    path = os.path.join(BUILD, "layout", "units.json")
+    with open(path, "w") as handle:
+        json.dump({"generator": "layout/core.py", "units": units, "offsets": offsets}, handle, indent=1)
+    print(f"layout: wrote {os.path.relpath(path, ROOT)}, {len(units)} units")
 
 
 if __name__ == "__main__":

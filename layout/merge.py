@@ -4,6 +4,12 @@
 # which the parallel fingers of each device are one instance: ng counts the
 # fingers, and w and the junction areas and perimeters are summed. Every
 # capacitor, resistor and other line is kept as extracted.
+#
+# Magic writes pre_layout=0, which tells the kit's model that the extractor
+# supplies the gate-to-contact capacitance, and the model then shortens its
+# overlap and charge lengths. Magic supplies only about 2 fF of it for a
+# 60 um switch, so the merged devices keep the kit's estimate (pre_layout=1).
+# tests/test_gate_capacitance.py compares one merged switch with the schematic.
 
 import re
 import sys
@@ -63,7 +69,9 @@ def main():
     for key in order:
         group = groups[key]
         model, gate, bulk = key[0], key[1], key[2]
-        extra = " ".join(f"{k}={v}" for k, v in group["extra"].items() if k not in ("w", "l", "ng", "as", "ad", "ps", "pd"))
+        extra = dict(group["extra"])
+        extra["pre_layout"] = "1"
+        extra = " ".join(f"{k}={v}" for k, v in extra.items() if k not in ("w", "l", "ng", "as", "ad", "ps", "pd"))
         merged.append(
             f"{group['name']} {group['drain']} {gate} {group['source']} {bulk} {model} "
             f"w={group['w'] * 1e6:.6g}u l={group['extra']['l']} ng={group['ng']} "
