@@ -126,3 +126,26 @@ def schematic_copies(blocks, suffix):
         texts.append(netlist.write_subcircuit(cell))
     print(f"copied {', '.join(blocks)} from cells/ as *{suffix}", flush=True)
     return "\n".join(texts)
+
+
+def mixer_text(run):
+    """The configuration's blocks followed by the mixer top from cells/ if they lack it."""
+    parts = [run.text]
+    if "mixer" not in netlist.read_subcircuits(run.text):
+        print("taking mixer from cells/mixer.spice", flush=True)
+        with open(os.path.join(ROOT, "cells", "mixer.spice")) as stream:
+            parts.append(stream.read())
+    return "\n".join(parts)
+
+
+# Mixer with its baseband filter load and the LO at 0 dBm from 100 ohm
+MIXER_INSTANCE = """xdut rf_p rf_n lo_p lo_n if_p if_n ibias vdd 0 mixer
+vdd vdd 0 {vdd}
+ibias vdd ibias 50u
+rload if_p if_n 10k
+cload if_p if_n 1p
+vlo_p lo_source_p 0 sin(0 0.4472 2.4g)
+vlo_n lo_source_n 0 sin(0 -0.4472 2.4g)
+rlo_p lo_source_p lo_p 50
+rlo_n lo_source_n lo_n 50
+"""

@@ -24,8 +24,8 @@ rrf_n rf_n 0 50
 .option method=gear reltol=1e-4
 .control
 set filetype=binary
-save v(if_p) v(if_n) v(xdut.x) v(xdut.y)
-tran 5p 110n 0 5p
-write feedthrough.raw v(if_p) v(if_n) v(xdut.x) v(xdut.y)
+save v(if_p) v(if_n) v(xdut.x) v(xdut.y) v(xdut.v_locm)
+tran 5p 40n 0 5p
+write feedthrough.raw v(if_p) v(if_n) v(xdut.x) v(xdut.y) v(xdut.v_locm)
 .endc
 .end

@@ -1,12 +1,13 @@
-"""Saturation and latching under a -14 dBm burst"""
+"""Saturation and latching from -14 dBm up to compression"""
 
 import os
 import sys
 
 import numpy
 
-import command
-from measure import margins, netlist, raw, settling
+import command  # noqa: I001, puts the project root on the path
+import bursts
+from measure import margins, netlist, raw
 
 # Nets of the core as the top level names them
 TOP_NETS = {
@@ -16,22 +17,20 @@ TOP_NETS = {
     "gate_n": "xdut.gate_n",
     "vss": "0",
 }
-BURST = (100e-9, 300e-9)
-WINDOW = 40e-9
 
 
 def node(net):
     return TOP_NETS.get(net, f"xdut.xcore.{net}")
 
 
-def probe(device, quantity):
-    return f"@n.xdut.xcore.{device.name}.{device.model.replace('sg13', 'nsg13')}[{quantity}]"
+def probe(device, quantity, path="xdut.xcore"):
+    return f"@n.{path}.{device.name}.{device.model.replace('sg13', 'nsg13')}[{quantity}]"
 
 
-def vector(plot, device, quantity):
+def vector(plot, device, quantity, path="xdut.xcore"):
     # ngspice writes a device probe as a current or a voltage by its unit
     kind = "i" if quantity == "ids" else "v"
-    return plot[f"{kind}({probe(device, quantity)})"]
+    return plot[f"{kind}({probe(device, quantity, path)})"]
 
 
 def voltage(plot, net):
@@ -40,10 +39,28 @@ def voltage(plot, net):
     return plot[node(net)]
 
 
-# Read the run's core
+def follower_sinks(run):
+    """The if_buffer's NMOS fingers from an output to vss, from the netlist or else from cells/."""
+    subcircuits = netlist.read_subcircuits(run.text)
+    if "if_buffer" not in subcircuits:
+        with open(os.path.join(command.ROOT, "cells", "if_buffer.spice")) as stream:
+            subcircuits.update(netlist.read_subcircuits(stream.read()))
+    try:
+        devices = netlist.mos_devices(netlist.flatten(subcircuits, "if_buffer"))
+    except netlist.NetlistError as error:
+        sys.exit(f"cannot read if_buffer: {error}")
+    sinks = netlist.between(devices, netlist.NMOS, {"if_p", "if_n"}, {"vss"})
+    if {device.drain for device in sinks} != {"if_p", "if_n"}:
+        sys.exit("if_buffer has no sink from each of if_p and if_n to vss")
+    return sinks
+
+
+# Read the run's core and the follower sinks
 run = command.Run("invariants")
 flat, groups = command.core(run)
 run.write("mixer.spice", run.mixer_with_flat_core(netlist.write_subcircuit(flat, netlist.CORE_PORTS)))
+sinks = follower_sinks(run)
+print(f"follower sinks {', '.join(device.name for device in sinks)}", flush=True)
 
 # Save the nets and each finger's probes by the names found
 nets = {"x", "y", "gate_p", "gate_n", "d_p", "d_n"}
@@ -54,10 +71,11 @@ saves = ["save v(if_p) v(if_n) " + " ".join(f"v({node(net)})" for net in sorted(
 saves += [f"save {probe(device, 'vdss')}" for device in groups["transconductors"]]
 saves += [f"save {probe(device, 'vdss')} {probe(device, 'ids')}" for device in groups["switches"]]
 saves += [f"save {probe(device, 'ids')}" for device in groups["limiters"]]
+saves += [f"save {probe(device, 'vdss', 'xdut.xbuffer')}" for device in sinks]
 save_lines = "\n".join(saves)
 
 # Write the deck
-deck = f"""invariants: saturation and latching under a -14 dBm burst
+deck = f"""invariants: saturation and latching from -14 dBm up to compression
 .include {run.header}
 .include mixer.spice
 
@@ -74,55 +92,43 @@ vlo_n lo_source_n 0 sin(0 -0.4472 2.4g)
 rlo_p lo_source_p lo_p 50
 rlo_n lo_source_n lo_n 50
 
-* Burst of -14 dBm at 2.42 GHz from 100 ns to 300 ns
-* The second source cancels the first after 484 whole RF periods, so both
-* edges of the burst start from zero phase.
-vburst_p rf_source_p stop_p sin(0 89.231m 2.42g 100n)
-vstop_p stop_p 0 sin(0 -89.231m 2.42g 300n)
-vburst_n rf_source_n stop_n sin(0 -89.231m 2.42g 100n)
-vstop_n stop_n 0 sin(0 89.231m 2.42g 300n)
-rrf_p rf_source_p rf_p 50
-rrf_n rf_source_n rf_n 50
-
+{bursts.sources()}
 .option method=gear reltol=1e-4
 .control
 set filetype=binary
 {save_lines}
-tran 5p 440n 0 5p
-write invariants.raw all
+{bursts.control({"if": ("if_p", "if_n")})}
+write invariants.raw
 echo "simulation = 1"
 .endc
 .end
 """
-figures = dict(run.ngspice("invariants.sp", deck))
-if figures.get("simulation") != 1:
+figures = run.ngspice("invariants.sp", deck)
+if dict(figures).get("simulation") != 1:
     sys.exit(f"the transient did not finish; see {run.path('invariants.log')}")
+levels = [value for name, value in figures if name == "burst_dbm"]
 
 # Read the run
 try:
     plot = raw.read_last_plot(run.path("invariants.raw"))
     time = plot["time"]
-    burst = (time >= BURST[0]) & (time <= BURST[1])
+    output = plot["if_p"] - plot["if_n"]
+    steps, compression_dbm = bursts.measure(time, levels, {"if": output})
 
     # Margin of each finger over the whole LO cycle
     def margin(device):
         return voltage(plot, device.drain) - voltage(plot, device.source) - vector(plot, device, "vdss")
 
     gm_margins = {device.name: margin(device) for device in groups["transconductors"]}
-    gm_finger, gm_least = margins.least_finger(gm_margins, burst)
-
-    # Transconductor margin at the LO crossings
+    sink_margins = {
+        device.name: plot[device.drain] - vector(plot, device, "vdss", "xdut.xbuffer") for device in sinks
+    }
     lo = plot["xdut.gate_p"] - plot["xdut.gate_n"]
-    crossing_values = {name: margins.at_crossings(lo, values, burst) for name, values in gm_margins.items()}
-    count = min(len(values) for values in crossing_values.values())
-    if count < 100:
-        sys.exit(f"only {count} LO crossings found in the burst")
-    gm_crossing_finger, gm_crossing = min(
-        ((name, float(values.min())) for name, values in crossing_values.items()), key=lambda item: item[1]
-    )
+    across = plot["xdut.x"] - plot["xdut.y"]
+    limiter = numpy.sum([numpy.abs(vector(plot, device, "ids")) for device in groups["limiters"]], axis=0)
 
     # Conducting switch of each pair, the side with the larger current, and its least finger
-    quad_least = numpy.inf
+    conducting = []
     for source in ("d_p", "d_n"):
         sides = {}
         for gate in ("gate_p", "gate_n"):
@@ -133,30 +139,60 @@ try:
                 {device.name: vector(plot, device, "ids") for device in fingers},
                 {device.name: margin(device) for device in fingers},
             )
-        conducting = margins.conducting_margin(sides)
-        quad_least = min(quad_least, float(conducting[burst].min()))
+        conducting.append(margins.conducting_margin(sides))
+    quad = numpy.minimum(*conducting)
 
-    # Peak swing across the IF nodes and the limiter current
-    across = plot["xdut.x"] - plot["xdut.y"]
-    limiter = numpy.sum([numpy.abs(vector(plot, device, "ids")) for device in groups["limiters"]], axis=0)
+    # Margins of each burst
+    for step in steps:
+        burst = bursts.mask(time, step)
+        step["gm_finger"], step["gm"] = margins.least_finger(gm_margins, burst)
 
-    # IF DC before the burst and 100 ns after it ends
-    output = plot["if_p"] - plot["if_n"]
-    before = settling.window_means(time, output, 60e-9, 60e-9 + WINDOW, WINDOW)[1][0]
-    after = settling.window_means(time, output, 400e-9, 400e-9 + WINDOW, WINDOW)[1][0]
+        # Transconductor margin at the LO crossings
+        crossing_values = {name: margins.at_crossings(lo, values, burst) for name, values in gm_margins.items()}
+        count = min(len(values) for values in crossing_values.values())
+        if count < 100:
+            sys.exit(f"only {count} LO crossings found in the burst at {step['level']:.2f} dBm")
+        step["gm_crossing"] = min(float(values.min()) for values in crossing_values.values())
+        step["quad"] = float(quad[burst].min())
+        step["sink_finger"], step["sink"] = margins.least_finger(sink_margins, burst)
+        step["peak_xy"] = float(numpy.abs(across[burst]).max())
+        step["limiter"] = float(limiter[burst].max())
 except (KeyError, ValueError) as error:
     sys.exit(f"cannot measure {run.path('invariants.raw')}: {error}")
 
-# Report the figures
-print(f"least transconductor finger {gm_finger}, at the crossings {gm_crossing_finger}", flush=True)
+# Report each burst
+print("burst  level dBm  compression dB  gm mV  gm at crossings mV  quad mV  sink mV  residue mV  counted")
+for index, step in enumerate(steps):
+    print(
+        f"{index:5d}  {step['level']:9.2f}  {step['compression']:14.3f}  {1e3 * step['gm']:5.1f}  "
+        f"{1e3 * step['gm_crossing']:18.1f}  {1e3 * step['quad']:7.1f}  {1e3 * step['sink']:7.1f}  "
+        f"{1e3 * step['residues']['if']:10.3f}  {'yes' if step['counted'] else 'no, ' + ('reference' if step['level'] < bursts.FIRST_DBM else 'above compression')}",
+        flush=True,
+    )
+
+# Report the worst of the bursts up to compression, and where each lies
+counted = [step for step in steps if step["counted"]]
+worst = {
+    key: min(counted, key=lambda step: step[key]) for key in ("gm", "gm_crossing", "quad", "sink")
+}
+worst_residue = max(counted, key=lambda step: step["residues"]["if"])
+saturation = min(counted, key=lambda step: min(step["gm"], step["quad"]))
+print(f"least transconductor finger {worst['gm']['gm_finger']}, least sink {worst['sink']['sink_finger']}", flush=True)
 results = (
-    ("gm_margin_crossing_mv", 1e3 * gm_crossing, 2),
-    ("gm_margin_cycle_mv", 1e3 * gm_least, 2),
-    ("quad_margin_mv", 1e3 * quad_least, 2),
-    ("peak_xy_mv", 1e3 * float(numpy.abs(across).max()), 2),
-    ("limiter_peak_ua", 1e6 * float(limiter.max()), 3),
-    ("sat_margin_mv", 1e3 * min(gm_least, quad_least), 2),
-    ("latch_residue_mv", 1e3 * abs(after - before), 3),
+    ("bursts_run", len(steps), 0),
+    ("compression_dbm", compression_dbm, 3),
+    ("gm_margin_crossing_mv", 1e3 * worst["gm_crossing"]["gm_crossing"], 2),
+    ("gm_margin_cycle_mv", 1e3 * worst["gm"]["gm"], 2),
+    ("quad_margin_mv", 1e3 * worst["quad"]["quad"], 2),
+    ("quad_margin_level_dbm", worst["quad"]["level"], 2),
+    ("sink_margin_mv", 1e3 * worst["sink"]["sink"], 2),
+    ("sink_margin_level_dbm", worst["sink"]["level"], 2),
+    ("peak_xy_mv", 1e3 * max(step["peak_xy"] for step in counted), 2),
+    ("limiter_peak_ua", 1e6 * max(step["limiter"] for step in counted), 3),
+    ("sat_margin_mv", 1e3 * min(saturation["gm"], saturation["quad"]), 2),
+    ("sat_margin_level_dbm", saturation["level"], 2),
+    ("latch_residue_mv", 1e3 * worst_residue["residues"]["if"], 3),
+    ("latch_residue_level_dbm", worst_residue["level"], 2),
 )
 for name, value, digits in results:
     if not numpy.isfinite(value):

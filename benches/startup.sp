@@ -29,7 +29,10 @@ set filetype=binary
 save v(if_p) v(if_n) i(vdd) v(xdut.vb_rf) v(xdut.v_inj) v(xdut.v_locm)
 
 * Keep the step coarse on the ramp; the LO's own error control sets it after
-tran 1n 11.2u 0 1n
+* The record ends 0.3 us after the ramp. The LO part of the run costs about
+* 25 times the ramp's points, so a longer record buys only time. The post
+* script fails if any quantity still drifts over the final 100 ns.
+tran 1n 10.3u 0 1n
 write startup.raw v(if_p) v(if_n) i(vdd) v(xdut.vb_rf) v(xdut.v_inj) v(xdut.v_locm)
 .endc
 .end

@@ -49,6 +49,11 @@ def mean(plot, values, start, window=WINDOW):
     return float(means[0])
 
 
+def half_drift(plot, values, start, window=WINDOW):
+    """Mean over the second half of a window less that over its first half."""
+    return mean(plot, values, start + window / 2, window / 2) - mean(plot, values, start, window / 2)
+
+
 def open_circuit(power_dbm):
     return figures.available_to_open_circuit(power_dbm)
 
@@ -61,3 +66,13 @@ def report(name, value, digits=4):
     if value is None or not math.isfinite(value):
         raise SystemExit(f"{name} is not a finite number: {value}")
     print(f"{name} = {value:.{digits}f}")
+
+
+def final_drift(plot, values, final):
+    """Mean of the last half of the final stretch less that of its first half, over the whole stretch's mean."""
+    end = float(plot["time"][-1])
+    _, halves = settling.window_means(plot["time"], values, end - final, end, final / 2)
+    whole = (halves[0] + halves[1]) / 2
+    if whole == 0:
+        raise SystemExit("the final stretch has a zero mean, so its drift has no scale")
+    return float((halves[1] - halves[0]) / abs(whole))

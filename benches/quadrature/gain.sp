@@ -2,6 +2,7 @@ gain: conversion gain of each channel at -30 dBm
 
 * Take the levels above the leaf cells
 .include cells/lo_quadrature.spice
+.include cells/core_iq.spice
 .include cells/mixer_iq.spice
 
 * Mixer with a baseband filter load on each channel
@@ -28,8 +29,8 @@ rrf_n rf_source_n rf_n 50
 .option method=gear reltol=1e-4
 .control
 set filetype=binary
-save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) v(xdut.x_i) v(xdut.y_i) v(xdut.x_q) v(xdut.y_q) v(xdut.gate_ip) v(xdut.gate_in) v(xdut.gate_qp) v(xdut.gate_qn) v(xdut.v_locm) v(xdut.xlo.v_gate) v(xdut.d_p) v(xdut.d_n) v(vdd) i(vdd)
+save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) v(xdut.x_i) v(xdut.y_i) v(xdut.x_q) v(xdut.y_q) v(xdut.gate_ip) v(xdut.gate_in) v(xdut.gate_qp) v(xdut.gate_qn) v(xdut.v_locm) v(xdut.xlo.v_gate) v(xdut.xcore.d_p) v(xdut.xcore.d_n) v(vdd) i(vdd)
 tran 5p 110n 0 5p
-write gain.raw v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) v(xdut.x_i) v(xdut.y_i) v(xdut.x_q) v(xdut.y_q) v(xdut.gate_ip) v(xdut.gate_in) v(xdut.gate_qp) v(xdut.gate_qn) v(xdut.v_locm) v(xdut.xlo.v_gate) v(xdut.d_p) v(xdut.d_n) v(vdd) i(vdd)
+write gain.raw v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) v(xdut.x_i) v(xdut.y_i) v(xdut.x_q) v(xdut.y_q) v(xdut.gate_ip) v(xdut.gate_in) v(xdut.gate_qp) v(xdut.gate_qn) v(xdut.v_locm) v(xdut.xlo.v_gate) v(xdut.xcore.d_p) v(xdut.xcore.d_n) v(vdd) i(vdd)
 .endc
 .end

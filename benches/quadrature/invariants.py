@@ -1,32 +1,36 @@
-"""Saturation and latching of the quadrature version under a -14 dBm burst"""
+"""Saturation and latching of the quadrature version from -14 dBm up to compression"""
 
 import os
 import sys
 
 import numpy
 
-import iq
-from measure import margins, raw, settling
+import iq  # noqa: I001, puts the project root on the path
+import bursts
+from measure import margins, raw
 
-# Burst from 100 to 150 ns, one IF period, which starts and ends at zero phase of 2.42 GHz
-BURST = (100e-9, 150e-9)
-WINDOW = 40e-9
-BEFORE = 55e-9
-AFTER = BURST[1] + 100e-9
-
-# Transconductors by drain, and each drain's four switches by channel and gate
-TRANSCONDUCTORS = {"d_p": "xgm.xgm_p", "d_n": "xgm.xgm_n"}
+# Transconductors by drain, and each drain's four switches by channel and gate,
+# as paths inside the quadrature core
+TRANSCONDUCTORS = {"xcore.d_p": "xcore.xgm.xgm_p", "xcore.d_n": "xcore.xgm.xgm_n"}
 SWITCHES = {
-    "d_p": {
-        "i": {"gate_ip": ("xquad_i.xsw_px", "x_i"), "gate_in": ("xquad_i.xsw_py", "y_i")},
-        "q": {"gate_qp": ("xquad_q.xsw_px", "x_q"), "gate_qn": ("xquad_q.xsw_py", "y_q")},
+    "xcore.d_p": {
+        "i": {"gate_ip": ("xcore.xquad_i.xsw_px", "x_i"), "gate_in": ("xcore.xquad_i.xsw_py", "y_i")},
+        "q": {"gate_qp": ("xcore.xquad_q.xsw_px", "x_q"), "gate_qn": ("xcore.xquad_q.xsw_py", "y_q")},
     },
-    "d_n": {
-        "i": {"gate_ip": ("xquad_i.xsw_ny", "y_i"), "gate_in": ("xquad_i.xsw_nx", "x_i")},
-        "q": {"gate_qp": ("xquad_q.xsw_ny", "y_q"), "gate_qn": ("xquad_q.xsw_nx", "x_q")},
+    "xcore.d_n": {
+        "i": {"gate_ip": ("xcore.xquad_i.xsw_ny", "y_i"), "gate_in": ("xcore.xquad_i.xsw_nx", "x_i")},
+        "q": {"gate_qp": ("xcore.xquad_q.xsw_ny", "y_q"), "gate_qn": ("xcore.xquad_q.xsw_nx", "x_q")},
     },
 }
-LIMITERS = ("xload_i.xclamp_x", "xload_i.xclamp_y", "xload_q.xclamp_x", "xload_q.xclamp_y")
+LIMITERS = ("xcore.xload_i.xclamp_x", "xcore.xload_i.xclamp_y", "xcore.xload_q.xclamp_x", "xcore.xload_q.xclamp_y")
+
+# Follower sinks by their output
+SINKS = {
+    "if_i_p": "xbuffer_i.xsink_p",
+    "if_i_n": "xbuffer_i.xsink_n",
+    "if_q_p": "xbuffer_q.xsink_p",
+    "if_q_n": "xbuffer_q.xsink_n",
+}
 
 
 def probe(device, quantity):
@@ -43,91 +47,108 @@ def vector(plot, device, quantity):
 run = iq.command.Run("invariants")
 run.write("mixer_iq.spice", iq.mixer_text(run))
 switches = [(device, drain) for channels in SWITCHES.values() for gates in channels.values() for device, drain in gates.values()]
-saves = ["save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) v(xdut.d_p) v(xdut.d_n) v(xdut.x_i) v(xdut.y_i) v(xdut.x_q) v(xdut.y_q)"]
+saves = ["save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) v(xdut.xcore.d_p) v(xdut.xcore.d_n) v(xdut.x_i) v(xdut.y_i) v(xdut.x_q) v(xdut.y_q)"]
 saves += [f"save {probe(device, 'vdss')}" for device in TRANSCONDUCTORS.values()]
 saves += [f"save {probe(device, 'vdss')} {probe(device, 'ids')}" for device, _ in switches]
 saves += [f"save {probe(device, 'ids')}" for device in LIMITERS]
+saves += [f"save {probe(device, 'vdss')}" for device in SINKS.values()]
 save_lines = "\n".join(saves)
-deck = f"""invariants: saturation and latching under a -14 dBm burst
+deck = f"""invariants: saturation and latching from -14 dBm up to compression
 .include {run.header}
 .include mixer_iq.spice
 
 {iq.INSTANCE}
 {iq.LO}
-* Burst of -14 dBm at 2.42 GHz from 100 ns to 150 ns
-* The second source cancels the first after 121 whole RF periods.
-vburst_p rf_source_p stop_p sin(0 89.231m 2.42g 100n)
-vstop_p stop_p 0 sin(0 -89.231m 2.42g 150n)
-vburst_n rf_source_n stop_n sin(0 -89.231m 2.42g 100n)
-vstop_n stop_n 0 sin(0 89.231m 2.42g 150n)
-rrf_p rf_source_p rf_p 50
-rrf_n rf_source_n rf_n 50
-
+{bursts.sources()}
 .option method=gear reltol=1e-4
 .control
 set filetype=binary
 {save_lines}
-tran 5p 290n 0 5p
-write invariants.raw all
+{bursts.control({"i": ("if_i_p", "if_i_n"), "q": ("if_q_p", "if_q_n")})}
+write invariants.raw
 echo "simulation = 1"
 .endc
 .end
 """
-figures = dict(run.ngspice("invariants.sp", deck))
-if figures.get("simulation") != 1:
+figures = run.ngspice("invariants.sp", deck)
+if dict(figures).get("simulation") != 1:
     sys.exit(f"the transient did not finish; see {run.path('invariants.log')}")
+levels = [value for name, value in figures if name == "burst_dbm"]
 
 # Read the run
 try:
     plot = raw.read_last_plot(run.path("invariants.raw"))
     time = plot["time"]
-    burst = (time >= BURST[0]) & (time <= BURST[1])
+    outputs = {channel: plot[f"if_{channel}_p"] - plot[f"if_{channel}_n"] for channel in "iq"}
+    steps, compression_dbm = bursts.measure(time, levels, outputs)
 
     # Transconductor margins over the whole LO cycle
     gm_margins = {
         device: plot[f"xdut.{drain}"] - vector(plot, device, "vdss") for drain, device in TRANSCONDUCTORS.items()
     }
-    gm_device, gm_least = margins.least_finger(gm_margins, burst)
+    sink_margins = {device: plot[output] - vector(plot, device, "vdss") for output, device in SINKS.items()}
 
     # Conducting switch of each drain's four, the one with the largest current
-    quad_least = {}
+    conducting = {}
     for drain, channels in SWITCHES.items():
         sides = {}
         for gates in channels.values():
             for gate, (device, node) in gates.items():
                 margin = plot[f"xdut.{node}"] - plot[f"xdut.{drain}"] - vector(plot, device, "vdss")
                 sides[gate] = ({device: vector(plot, device, "ids")}, {device: margin})
-        conducting = margins.conducting_margin(sides)
-        quad_least[drain] = float(conducting[burst].min())
-        print(f"conducting switch from {drain}: least margin {1e3 * quad_least[drain]:.2f} mV", flush=True)
+        conducting[drain] = margins.conducting_margin(sides)
+    limiter = numpy.max([numpy.abs(vector(plot, device, "ids")) for device in LIMITERS], axis=0)
 
-    # Peak swing across each channel's IF nodes and the limiter current
-    peaks = {channel: float(numpy.abs(plot[f"xdut.x_{channel}"] - plot[f"xdut.y_{channel}"]).max()) for channel in "iq"}
-    limiter = max(float(numpy.abs(vector(plot, device, "ids")).max()) for device in LIMITERS)
-
-    # IF DC of each channel before the burst and 100 ns after it ends
-    residues = {}
-    for channel in "iq":
-        output = plot[f"if_{channel}_p"] - plot[f"if_{channel}_n"]
-        before = settling.window_means(time, output, BEFORE, BEFORE + WINDOW, WINDOW)[1][0]
-        after = settling.window_means(time, output, AFTER, AFTER + WINDOW, WINDOW)[1][0]
-        residues[channel] = abs(after - before)
+    # Margins of each burst
+    for step in steps:
+        burst = bursts.mask(time, step)
+        step["gm_device"], step["gm"] = margins.least_finger(gm_margins, burst)
+        step["quad_drain"], step["quad"] = margins.least_finger(conducting, burst)
+        step["sink_device"], step["sink"] = margins.least_finger(sink_margins, burst)
+        step["peaks"] = {
+            channel: float(numpy.abs(plot[f"xdut.x_{channel}"] - plot[f"xdut.y_{channel}"])[burst].max())
+            for channel in "iq"
+        }
+        step["limiter"] = float(limiter[burst].max())
 except (KeyError, ValueError) as error:
     sys.exit(f"cannot measure {run.path('invariants.raw')}: {error}")
 
-# Report the figures
-print(f"least transconductor {gm_device}", flush=True)
-quad = min(quad_least.values())
+# Report each burst
+print("burst  level dBm  compression dB  gm mV  quad mV  sink mV  residue I mV  residue Q mV  counted")
+for index, step in enumerate(steps):
+    print(
+        f"{index:5d}  {step['level']:9.2f}  {step['compression']:14.3f}  {1e3 * step['gm']:5.1f}  "
+        f"{1e3 * step['quad']:7.1f}  {1e3 * step['sink']:7.1f}  {1e3 * step['residues']['i']:12.3f}  "
+        f"{1e3 * step['residues']['q']:12.3f}  {'yes' if step['counted'] else 'no, ' + ('reference' if step['level'] < bursts.FIRST_DBM else 'above compression')}",
+        flush=True,
+    )
+
+# Report the worst of the bursts up to compression, and where each lies
+counted = [step for step in steps if step["counted"]]
+worst = {key: min(counted, key=lambda step: step[key]) for key in ("gm", "quad", "sink")}
+residue = {channel: max(counted, key=lambda step: step["residues"][channel]) for channel in "iq"}
+saturation = min(counted, key=lambda step: min(step["gm"], step["quad"]))
+print(
+    f"least transconductor {worst['gm']['gm_device']}, conducting switch from {worst['quad']['quad_drain']}, "
+    f"least sink {worst['sink']['sink_device']}",
+    flush=True,
+)
 results = (
-    ("gm_margin_cycle_mv", 1e3 * gm_least, 2),
-    ("quad_margin_mv", 1e3 * quad, 2),
-    ("peak_xy_i_mv", 1e3 * peaks["i"], 2),
-    ("peak_xy_q_mv", 1e3 * peaks["q"], 2),
-    ("limiter_peak_ua", 1e6 * limiter, 3),
-    ("latch_residue_i_mv", 1e3 * residues["i"], 3),
-    ("latch_residue_q_mv", 1e3 * residues["q"], 3),
-    ("sat_margin_mv", 1e3 * min(gm_least, quad), 2),
-    ("latch_residue_mv", 1e3 * max(residues.values()), 3),
+    ("bursts_run", len(steps), 0),
+    ("compression_dbm", compression_dbm, 3),
+    ("gm_margin_cycle_mv", 1e3 * worst["gm"]["gm"], 2),
+    ("quad_margin_mv", 1e3 * worst["quad"]["quad"], 2),
+    ("quad_margin_level_dbm", worst["quad"]["level"], 2),
+    ("sink_margin_mv", 1e3 * worst["sink"]["sink"], 2),
+    ("sink_margin_level_dbm", worst["sink"]["level"], 2),
+    ("peak_xy_i_mv", 1e3 * max(step["peaks"]["i"] for step in counted), 2),
+    ("peak_xy_q_mv", 1e3 * max(step["peaks"]["q"] for step in counted), 2),
+    ("limiter_peak_ua", 1e6 * max(step["limiter"] for step in counted), 3),
+    ("latch_residue_i_mv", 1e3 * residue["i"]["residues"]["i"], 3),
+    ("latch_residue_q_mv", 1e3 * residue["q"]["residues"]["q"], 3),
+    ("sat_margin_mv", 1e3 * min(saturation["gm"], saturation["quad"]), 2),
+    ("sat_margin_level_dbm", saturation["level"], 2),
+    ("latch_residue_mv", 1e3 * max(residue["i"]["residues"]["i"], residue["q"]["residues"]["q"]), 3),
 )
 for name, value, digits in results:
     if not numpy.isfinite(value):

@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import command  # noqa: E402
 
 # Levels above the leaf cells, which the configuration's netlist lacks
-LEVELS = ("lo_quadrature", "mixer_iq")
+LEVELS = ("lo_quadrature", "core_iq", "mixer_iq")
 
 # Mixer with a baseband filter load on each channel
 INSTANCE = """xdut rf_p rf_n lo_p lo_n if_i_p if_i_n if_q_p if_q_n ibias vdd 0 mixer_iq

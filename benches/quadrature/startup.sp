@@ -2,6 +2,7 @@ startup: bias settling after a 10 us supply ramp
 
 * Take the levels above the leaf cells
 .include cells/lo_quadrature.spice
+.include cells/core_iq.spice
 .include cells/mixer_iq.spice
 
 * Mixer with a baseband filter load on each channel
@@ -31,9 +32,10 @@ set filetype=binary
 save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vdd) v(xdut.vb_rf) v(xdut.v_inj) v(xdut.v_locm) v(xdut.xlo.v_gate)
 
 * Keep the step coarse on the ramp; the LO's own error control sets it after
-* The record ends 0.35 us after the ramp, so a settling time is shown only
-* where every quantity then stays within 1 % for the rest of the record.
-tran 1n 10.35u 0 1n
+* The record ends 0.3 us after the ramp, so a settling time is shown only
+* where every quantity then stays within 1 % for the rest of the record. The
+* post script fails if any quantity still drifts over the final 100 ns.
+tran 1n 10.3u 0 1n
 write startup.raw v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vdd) v(xdut.vb_rf) v(xdut.v_inj) v(xdut.v_locm) v(xdut.xlo.v_gate)
 .endc
 .end
