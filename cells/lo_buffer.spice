@@ -7,16 +7,14 @@
 * chain fed by lo_n drives gate_p and the chain fed by lo_p drives gate_n, which
 * keeps gate_p in phase with lo_p.
 
-* The divider assumes 131 fF of quad gate per node, two sg13_lv_nmos 60u/0.13u
-* with the gate at 0.9 V, from a 2.4 GHz small-signal run (108 fF at 0.7 V,
-* 155 fF at 1.1 V). The two cap_cmim parts carry 68 % of the node capacitance.
-* With the earlier 123 fF shunt and the quad made 1.5 times larger or smaller,
-* the tt swing was 0.170 V or 0.225 V peak.
+* The divider assumes 260 fF of quad gate per node, two sg13_lv_nmos
+* 120u/0.13u with the gate at 0.9 V, from a 2.4 GHz small-signal run (214 fF
+* at 0.7 V, 309 fF at 1.1 V). The two cap_cmim parts carry 66 % of the node
+* capacitance.
 
 * Edge, swing and duty figures below come from tests/cases/lo_buffer_bench.sp
-* at tt, the larger and smaller quad from copies of it with three devices per
-* node or 40u devices, and the first-stage gain (gm over gds) from the block's
-* DC operating point with the bench's load.
+* at tt, and the first-stage gain (gm over gds) from the block's DC operating
+* point with the bench's load.
 * Junction areas and perimeters repeat the kit formulas for as = 0 with
 * z1 = 0.34 um and z2 = 0.38 um. The cparasitic instances are estimated wire
 * loads.
@@ -46,22 +44,24 @@ xp2_p second_p first_p vdd vdd sg13_lv_pmos w=17.6u l=0.13u ng=8 as=4.004p ad=3.
 xw2_p second_p vss cparasitic c=3f
 
 * Drive the divider
-* 1.9 times the second stage, sets 39 ps rise and 34 ps fall at the gate node
-* through the divider's 86 fF
+* 1.9 times the second stage, sets 43 ps rise and 37 ps fall at the gate node
+* through the divider's 118 fF
 xn3_p third_p second_p vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 xp3_p third_p second_p vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
 xw3_p third_p vss cparasitic c=5f
 
 * Divide onto gate_n
-* 118 fF series and about 177 fF shunt give 0.35 V peak to peak with 131 fF of
-* quad gate. The shunt is larger than the first cut's 123 fF, which gave 0.4 V,
-* so the conducting quad device keeps its VDS at the slow hot corner.
+* 118 fF series and about 386 fF shunt give 0.1 V peak with 260 fF of quad
+* gate. The small swing keeps the conducting quad device's gate low, so it
+* stays saturated up to compression, and the 120 um quad still commutates
+* fully at its 0.07 V overdrive.
 xcs_p third_p gate_n cap_cmim w=8.8u l=8.8u
-xcsh_p gate_n vss cap_cmim w=10.8u l=10.8u
+xcsh_p gate_n vss cap_cmim w=16u l=16u
 xwg_p gate_n vss cparasitic c=5f
 
 * Set the gate_n level to v_locm
-* 20 kOhm, about 8 ns with the divider, under 3 % droop in a half LO period
+* 20 kOhm, about 15 ns with the divider and the quad gate, under 2 % droop in
+* a half LO period
 xrg_p v_locm gate_n vss rppd w=0.5u l=39u b=0
 
 * Couple lo_n into its chain
@@ -87,7 +87,7 @@ xw3_n third_n vss cparasitic c=5f
 
 * Divide onto gate_p
 xcs_n third_n gate_p cap_cmim w=8.8u l=8.8u
-xcsh_n gate_p vss cap_cmim w=10.8u l=10.8u
+xcsh_n gate_p vss cap_cmim w=16u l=16u
 xwg_n gate_p vss cparasitic c=5f
 
 * Set the gate_p level to v_locm

@@ -23,8 +23,8 @@ xp2 drive nand vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.
 xw2 drive vss cparasitic c=5f
 
 * Divide onto the quad gate node
-* 118 fF series and 177 fF shunt with 131 fF of quad gate give 0.35 V peak
-* to peak, the swing of lo_buffer
+* 118 fF series and 177 fF shunt with the 260 fF gate of the 120 um quad
+* give 0.29 V peak to peak at tt
 xcs drive gate cap_cmim w=8.8u l=8.8u
 xcsh gate vss cap_cmim w=10.8u l=10.8u
 xwg gate vss cparasitic c=5f

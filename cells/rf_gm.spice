@@ -13,8 +13,8 @@ xfeed_p gate_p vb_rf vss rppd w=0.5u l=9.3u b=0
 xfeed_n gate_n vb_rf vss rppd w=0.5u l=9.3u b=0
 
 * Transconductors, 0.75 mA each at gm/ID 8.6 (gm 6.4 mS, VDSAT 0.22 V), 24 unit
-* fingers against the one-finger reference that carries 37.5 uA in bias; the
-* lower VDS here takes back the rest of the ratio
+* fingers against the eight-finger reference in bias at 37.5 uA a finger; the
+* lower VDS here takes back the rest of the 3:1 ratio
 xgm_p d_p gate_p vss vss sg13_lv_nmos w=24u l=0.13u ng=24 as=4.86p ad=4.56p ps=35.72u pd=33.12u
 xgm_n d_n gate_n vss vss sg13_lv_nmos w=24u l=0.13u ng=24 as=4.86p ad=4.56p ps=35.72u pd=33.12u
 
