@@ -59,12 +59,29 @@ layout:
 	python3 layout/merge.py build/extracted/core.spice build/layout/core_merged.spice
 	$(PYTHON_EXE) layout/picture.py build/gds/core.gds doc/core.png 600
 
-# Sign off every configuration
+# Configurations in order of their length, so that the longest start first
+LONGEST_FIRST := mismatch quadrature mixer crossings macro lo_quadrature core_iq core bias if_buffer lo_buffer
+ORDERED := $(foreach name,$(LONGEST_FIRST),$(filter signoff/$(name).toml,$(CONFIGURATIONS))) $(filter-out $(LONGEST_FIRST:%=signoff/%.toml),$(CONFIGURATIONS))
+
+# Two configurations run side by side on five cores each, which keeps the
+# load near the machine's eight cores. Each configuration's output is printed
+# whole when it ends.
+SIGNOFF_LANES ?= 2
+SIGNOFF_CORES ?= 5
+
+# Sign off every configuration; every one runs even when another fails
 signoff: model
-	@for configuration in $(CONFIGURATIONS); do \
-	  echo "== signoff run $$configuration"; \
-	  signoff run $$configuration || exit 1; \
-	done
+	@$(MAKE) --no-print-directory -k -j $(SIGNOFF_LANES) --output-sync=target $(ORDERED:signoff/%.toml=signoff-%)
+
+# Sign off one configuration and print its time
+# The fault runs call make in copies of the tree; MAKEFLAGS is dropped so
+# that they do not look for this make's job server.
+signoff-%:
+	@echo "== signoff run signoff/$*.toml"
+	@start=$$(date +%s); \
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run -j $(SIGNOFF_CORES) signoff/$*.toml; status=$$?; \
+	echo "== signoff/$*.toml took $$(( $$(date +%s) - start )) s"; \
+	exit $$status
 
 # Fit the model at tt and compare it with the transistors under leakage, outside CI
 .PHONY: leakage
@@ -102,6 +119,11 @@ RULES_GDS := build/gds/core.gds
 rules: layout
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set, and layout/rules.py needs KLayout's Python"; exit 1; }
 	$(PYTHON_EXE) layout/rules.py $(RULES_GDS)
+
+# Run the threshold gradient cases on the drawn core at tt, outside CI
+.PHONY: gradient
+gradient: layout
+	python3 layout/gradient.py --name layout
 
 .PHONY: records curves plots
 

@@ -63,16 +63,17 @@ below held for the plan and changed it. No limit was eased.
      - P1dB points 4 dB apart with straight interpolation returned -14.5 dBm
        for a true -14.0 dBm.
      - False failure of p1db near its limit.
-     - 1 dB steps from -18 to -10 dBm, interpolation between the two
-       bracketing steps only.
+     - The bracketing pair filled in 1 dB steps, interpolation between the
+       two bracketing steps only.
      - Measurement tests with a cubic and a hard clip of known -14.0 dBm
        P1dB.
    * - R7
      - A startup bench with the LO running through the 10 us ramp at a 5 ps
        step takes 10 to 40 minutes a corner.
      - CI time.
-     - The LO starts with a real edge at the ramp's end, and the step is
-       coarse on the ramp.
+     - The LO starts with a real edge at the ramp's end, the step is coarse
+       on the ramp, and the record ends 0.3 us after the ramp with a check
+       that no quantity still drifts over its final 100 ns.
      - The README's table of bench times.
    * - R8
      - The commutated current holds a sum-frequency part near 4.8 GHz, so an
@@ -149,17 +150,19 @@ was repaired or is recorded below with its reason.
        slope ran from 1.25 to 3.2 with the input level.
      - False figure of iip3.
      - Window from 250 ns, after the bias has settled, tones at -32 and
-       -27 dBm, a single-tone leak run, and a post script that refuses a
-       figure whose products stand less than 20 dB above the leak or whose
-       slope lies outside 2.6 to 3.4.
+       -27 dBm, a single-tone leak window, and a refusal of any pair whose
+       products stand less than 20 dB above the leak or whose slope lies
+       outside 2.6 to 3.4. A refused pair steps down by 5 dB to -47 dBm,
+       and the bench fails if no pair qualifies.
      - The iip3 bench at every corner, and the slope check's tests in
        tests/test_figures.py.
    * - F3
      - At tt, ss_cold and ff_cold the P1dB sweep ended at -10 dBm
        uncompressed and printed its top.
      - No measured p1db at three corners.
-     - 1 dB steps go on to the first step past 1 dB of compression, at most
-       to -3 dBm, and a sweep that never compresses fails.
+     - A staircase from -18 to -3 dBm in 3 dB steps, then the bracketing
+       pair filled in 1 dB steps, and a staircase that never compresses
+       fails.
      - The p1db bench at every corner.
    * - F4
      - The loop gain was measured with the quad at its crossing only. A
@@ -260,3 +263,88 @@ the quadrature version.
      - Fails lo_feedthrough once extracted.
      - The LO pair runs together and twists once under each IF trunk.
      - lo_feedthrough over 20 seeds on the extracted core.
+
+Review of the sign-off
+----------------------
+
+A later review read the netlists, the layout and the waveforms behind a
+passing sign-off of commit b67491a and measured where the sign-off
+overstated the design. S1 to S7 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - S1
+     - At ss_hot the conducting quad device lost saturation near -12.5 dBm
+       while P1dB lay at -10.1 dBm, and at ss_cold the follower sinks left
+       saturation from -13 dBm. The invariants bench looked at -14 dBm only.
+     - Blocks saturation and no_latch.
+     - The invariants benches step their bursts from -14 dBm in 1 dB steps
+       up to each corner's own compression point and print the follower
+       sinks' margin. The quad is 120 um with a 0.1 V gate swing, the
+       injectors carry more of the core current, and the followers and
+       sinks are 216/0.5 um and 144/1 um at 0.42 mA (doc/failures.md).
+     - saturation, no_latch and sink_saturation at every corner in
+       signoff/mixer.toml and signoff/crossings.toml, saturation over 20
+       seeds at ss_hot in signoff/mismatch.toml, and the same rows in
+       signoff/quadrature.toml, where saturation and sink_saturation stay
+       open in signoff/pending.
+   * - S2
+     - The merged core kept Magic's pre_layout=0, which drops the kit's
+       gate-to-contact estimate, so each 60 um switch read 57 fF of gate
+       against 84 fF on the schematic.
+     - Overstates the LO swing and the gain of every extracted row.
+     - layout/merge.py writes pre_layout=1 on every merged device.
+     - tests/test_gate_capacitance.py compares one merged switch with the
+       schematic's, and CI reran every extracted row.
+   * - S3
+     - The quad and the transconductor row were not common-centroid, so a
+       linear gradient left an IF offset and a 2 f_LO term.
+     - Offset and feedthrough under gradients.
+     - Each switch in two point-symmetric halves about the array centre,
+       mirrored transconductor units with both gate lines alike, and
+       injectors and loads placed on one centroid each.
+     - layout/core.py prints every matched group's centroid offsets,
+       tests/test_centroids.py holds them at zero, and `make gradient`
+       runs the gradient netlists (doc/layout.md).
+   * - S4
+     - The IIP3 bench refused ff_cold_wcs (slope 3.408), which left
+       iip3_crossings without a figure, and blocked quieter followers.
+     - No figure for a locked row at a crossing.
+     - Both refusals stay. A refused pair steps both tones down 5 dB at a
+       time to -47 dBm, and the bench fails if no pair qualifies.
+     - iip3 at every corner of signoff/mixer.toml and
+       signoff/crossings.toml, and tests/test_two_tone.py.
+   * - S5
+     - The IF path's 1/f corner was 721 kHz, with the followers and sinks
+       62% of the noise at 100 kHz, too high for FMCW beat tones.
+     - Costs NF at low beat frequencies.
+     - The longer followers and sinks of S1 bring the corner to about
+       237 kHz on the schematic core. The injectors then carry 56% at
+       100 kHz, and a 100 kHz corner needs about four times their gate
+       area, which lies in the drawn core (doc/failures.md).
+     - The noise bench prints the NF per decade, the corner and each
+       contributor's share.
+   * - S6
+     - Stale text on the LO couplings, the IF pole and the transconductor
+       reference, and gain windows that start while v_locm settles.
+     - Wrong figures in documents.
+     - The comments and the README follow the design, and the gain
+       benches print v_locm_drift_mv across their window.
+     - The gain bench at every corner.
+   * - S7
+     - CI took 45.6 min on a clean clone, with the configurations one
+       after another.
+     - CI time.
+     - Configurations run in two lanes, and the iip3, p1db, startup and
+       feedthrough runs are shorter. doc/ci_time.md gives the CPU time of
+       every bench.
+     - The clean-clone run of commit b278c39 took 80 min 1 s, so the aim
+       is not met and stands in signoff/pending. The stepped invariants
+       benches of S1 dominate.

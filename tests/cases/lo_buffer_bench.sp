@@ -29,10 +29,10 @@ xbuffer lo_p lo_n gate_p gate_n v_locm vdd 0 lo_buffer
 * Load each gate node with two quad devices
 vquad_drain quad_drain 0 0.95
 vquad_source quad_source 0 0.37
-xquad1 quad_drain gate_p quad_source 0 sg13_lv_nmos w=60u l=0.13u ng=30
-xquad2 quad_drain gate_p quad_source 0 sg13_lv_nmos w=60u l=0.13u ng=30
-xquad3 quad_drain gate_n quad_source 0 sg13_lv_nmos w=60u l=0.13u ng=30
-xquad4 quad_drain gate_n quad_source 0 sg13_lv_nmos w=60u l=0.13u ng=30
+xquad1 quad_drain gate_p quad_source 0 sg13_lv_nmos w=120u l=0.13u ng=60
+xquad2 quad_drain gate_p quad_source 0 sg13_lv_nmos w=120u l=0.13u ng=60
+xquad3 quad_drain gate_n quad_source 0 sg13_lv_nmos w=120u l=0.13u ng=60
+xquad4 quad_drain gate_n quad_source 0 sg13_lv_nmos w=120u l=0.13u ng=60
 
 .options method=gear reltol=1e-4
 

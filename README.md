@@ -1,6 +1,6 @@
 # orrinjectmixer
 
-orrinjectmixer is a double-balanced active receive mixer for a 2.4 GHz CW and FMCW radar chip on IHP SG13G2, built from 1.2 V LV MOS devices, rppd resistors and cap_cmim capacitors. It converts the 2.4 GHz RF input to a differential IF for the baseband filter. Its IF load uses dynamic current injection: a cross-coupled PMOS pair, limited by diode-connected NMOS devices, supplies a third of the current that the quad draws, so the load resistor can be large at a small DC drop.
+orrinjectmixer is a double-balanced active receive mixer for a 2.4 GHz CW and FMCW radar chip on IHP SG13G2, built from 1.2 V LV MOS devices, rppd resistors and cap_cmim capacitors. It converts the 2.4 GHz RF input to a differential IF for the baseband filter. Its IF load uses dynamic current injection: a cross-coupled PMOS pair, limited by diode-connected NMOS devices, supplies about 0.4 of the current that the quad draws at tt, so the load resistor can be large at a small DC drop.
 
 ```
             vdd ─────────────┬──────────────┬───────────────┐
@@ -16,50 +16,56 @@ orrinjectmixer is a double-balanced active receive mixer for a 2.4 GHz CW and FM
 
 ## Results
 
-Every figure in this section comes from one run of `bash .ci/run` on a clean clone of commit 21aed01, with an empty HOME, which took 41 minutes 37 s on 8 cores. Each configuration in signoff/ ran whole. The core (rf_gm, quad and if_load) is drawn and extracted (capacitance only, fingers merged as the Layout section describes). The bias, lo_buffer and if_buffer blocks are schematics with junction areas and estimated wire loads, so signoff labels the mixer's rows "met on the schematic". The typical corner is tt, 1.2 V, 27 °C. The worst corner is the worst of tt, ss_cold (1.14 V, −20 °C, wcs), ss_hot (1.14 V, 85 °C, wcs) and ff_cold (1.26 V, −20 °C, bcs). doc/datasheet.md gives the same figures as a user of the IP reads them.
+Every figure in this section comes from one run of `bash .ci/run` on a clean clone of commit b278c39, with an empty HOME, on 8 cores, unless a paragraph names another run. The run took 80 min 1 s and failed, on the two configurations the table names. The core (rf_gm, quad and if_load) is drawn and extracted (capacitance only, fingers merged as the Layout section describes, with the kit's gate-to-contact estimate kept). The bias, lo_buffer and if_buffer blocks are schematics with junction areas and estimated wire loads, so signoff labels the mixer's rows "met on the schematic". The typical corner is tt, 1.2 V, 27 °C. The worst corner is the worst of tt, ss_cold (1.14 V, −20 °C, wcs), ss_hot (1.14 V, 85 °C, wcs) and ff_cold (1.26 V, −20 °C, bcs). doc/datasheet.md gives the same figures as a user of the IP reads them.
 
 | configuration | verdict |
 |---|---|
-| signoff/core.toml | SIGNOFF PASS |
-| signoff/crossings.toml | SIGNOFF OPEN, iip3_crossings listed |
 | signoff/mismatch.toml | SIGNOFF PASS |
 | signoff/mixer.toml | SIGNOFF PASS |
-| signoff/quadrature.toml | SIGNOFF PASS |
+| signoff/core.toml | SIGNOFF PASS |
+| signoff/quadrature.toml | SIGNOFF FAIL, on saturation, sink_saturation and p1db |
+| signoff/crossings.toml | SIGNOFF FAIL, on gain_crossings and saturation_crossings |
+| signoff/macro.toml, bias.toml, if_buffer.toml, lo_buffer.toml, core_iq.toml, lo_quadrature.toml | SIGNOFF OPEN, every row met on the schematic and listed as not drawn |
+
+The crossings configuration failed on its gain and saturation rows, which the earlier circuit met and which now stand in signoff/pending with their figures. The quadrature configuration failed on three rows. Its saturation and sink_saturation rows are unmet at several corners and now stand in signoff/pending with their figures. Its p1db bench, then one staircase ending at −6 dBm, found no 1 dB point at ss_cold, and the configuration now runs the staged staircase to −3 dBm (doc/failures.md). On it `signoff sim signoff/quadrature.toml p1db --corner ss_cold` gave −5.87 dBm. No run of the whole CI has been made since those changes.
 
 ### Mixer, extracted core (signoff/mixer.toml)
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
-| converts_tt, converts: IF line over every other line, 1 to 200 MHz | ≥ 40 dB | 75.4 dB | 73.8 dB | ss_cold |
-| gain: conversion gain at −30 dBm | ≥ 6 dB | 8.73 dB | 8.42 dB | ss_cold |
-| iip3: two tones at 2.44 and 2.46 GHz | ≥ −4 dBm | +2.59 dBm | +0.76 dBm | ss_hot |
-| p1db: input 1-dB compression | ≥ −14 dBm | −8.78 dBm | −10.12 dBm | ss_hot |
+| converts_tt, converts: IF line over every other line, 1 to 200 MHz | ≥ 40 dB | 72.3 dB | 68.1 dB | ss_cold |
+| gain: conversion gain at −30 dBm | ≥ 6 dB | 7.57 dB | 6.78 dB | ss_hot |
+| iip3: two tones at 2.44 and 2.46 GHz | ≥ −4 dBm | −1.30 dBm | −1.79 dBm | ss_hot |
+| p1db: input 1-dB compression | ≥ −14 dBm | −10.91 dBm | −11.09 dBm | ff_cold |
 | power: supply power, LO buffer included | ≤ 12 mW | 5.83 mW | (tt only) | |
-| loop_gain: differential loop gain of the injection pair | < 0.8 | 0.206 | 0.212 | ss_hot |
+| loop_gain: differential loop gain of the injection pair | < 0.8 | 0.237 | 0.241 | ss_hot |
 | settle: bias settled after a 10 µs supply ramp | ≤ 1 µs | 0.02 µs | 0.02 µs | every corner |
-| lo_feedthrough: LO line at the IF, worst of 20 seeds | ≤ −40 dBc | −55.4 dBc | (tt only) | seed 16 |
-| saturation: least VDS − VDSAT at −14 dBm | ≥ 0 mV | 83.4 mV | 32.5 mV | ss_hot |
-| no_latch: IF DC shift 100 ns after a −14 dBm burst | ≤ 5 mV | 0.000 mV | 0.000 mV | every corner |
-| model_gain: Verilog-A model against the transistors | ≤ 0.5 dB | 0.165 dB | 0.166 dB | ff_cold |
-| model_cg (project's own): conversion gain of the fitted model | ≥ 6 dB | 8.90 dB | 8.57 dB | ss_cold |
-| injection_advantage (stretch): gain over a resistive load, schematic | ≥ 6 dB | 4.00 dB, unmet | (tt only) | |
-| noise_figure (stretch): DSB NF, a .noise estimate | ≤ 15 dB | 13.2 dB | (tt only) | |
+| lo_feedthrough: LO line at the IF, worst of 20 seeds | ≤ −40 dBc | −55.7 dBc | (tt only) | |
+| saturation: least VDS − VDSAT from −14 dBm up to the corner's compression point | ≥ 0 mV | 92.9 mV | 37.7 mV | ss_cold |
+| no_latch: IF DC shift 100 ns after each of the same bursts | ≤ 5 mV | 0.000 mV | 0.000 mV | every corner |
+| sink_saturation (project's own): least VDS − VDSAT of the follower sinks over the same bursts | ≥ 0 mV | 305.8 mV | 113.4 mV | ss_cold |
+| model_gain: Verilog-A model against the transistors | ≤ 0.5 dB | 0.291 dB | 0.291 dB | tt |
+| model_cg (project's own): conversion gain of the fitted model | ≥ 6 dB | 7.86 dB | 7.04 dB | ss_hot |
+| injection_advantage (stretch): gain over a resistive load, schematic | ≥ 6 dB | 3.88 dB, unmet | (tt only) | |
+| noise_figure (stretch): DSB NF at 20 MHz, a .noise estimate | ≤ 15 dB | 13.7 dB | (tt only) | |
 
-The saturation row takes the lesser of two margins. At ss_hot the transconductors keep 81.0 mV over the LO cycle and the conducting quad device 32.5 mV, and at tt 83.4 mV and 119.3 mV.
+The gain row has 0.78 dB of margin at ss_hot. The 120 µm quad with its 0.1 V gate swing and the kit's gate-to-contact estimate in the extracted core each took part of the gain that the earlier circuit had, and no run has separated the two.
 
-The iip3 figure is the worse of the two third-order products at −27 dBm per tone. The bench is symmetric, so the differential IF carries only products that are odd in both RF and LO, and no even-order product falls into the 20 or 80 MHz bins. What does reach them is the leak of each tone while the bias settles, since v_locm settles with a time constant of about 18 ns and the gain drifts with it. The window therefore starts at 250 ns. The bench runs a single tone at −32 dBm to measure the leak and fails if either product at −32 dBm per tone stands less than 20 dB above it, or if either product's slope between −32 and −27 dBm lies outside 2.6 to 3.4. The slopes were 2.98 to 3.20 at the four corners, and the products stood 25.6 dB (ss_cold) to 65.6 dB (ss_hot) above the leak.
+The invariants bench runs one transient of 100 ns bursts at 2.42 GHz, a −30 dBm reference and then 1 dB steps from −14 dBm, until one step is past 1 dB of compression, and ends with one burst at the interpolated point. It measures the gain of each burst against the reference, so it finds the corner's own compression point, within 0.02 dB of the p1db bench. The saturation row takes the least margin of the transconductors and the conducting quad device over every burst. The least margin falls at the compression point at every corner.
 
-The p1db sweep takes the specification's 1 dB steps from −18 dBm and goes on until the first step that is compressed by 1 dB, at most to −3 dBm. The point is interpolated between the two steps that bracket 1 dB, and a sweep that ends uncompressed fails.
+The iip3 figure is the worse of the two third-order products at the upper level of the highest pair of levels that qualifies. A pair qualifies when both products at its lower level stand at least 20 dB above a single tone's leak at that level, and when each product's slope between the two levels lies in 2.6 to 3.4. The first pair is −32 and −27 dBm per tone. While a pair is refused, the bench steps both tones down by 5 dB and reuses the level already run, down to a lower level of −47 dBm, and it fails if no pair qualifies. In this run the first pair qualified at all four corners.
 
-The loop_gain figure is the largest of three states of the quad. With the LO terminated the quad sits at its crossing, and the other two hold gate_p and gate_n 0.2 V either side of v_locm, one way and then the other. At tt the crossing gives 0.151 and either switched state 0.206, because a switched quad leaves x and y a higher resistance.
+The p1db bench first runs the reference at −30 dBm and a staircase from −18 to −3 dBm in 3 dB steps, one transient in all. A second transient fills the first bracketing pair in the specification's 1 dB steps, and the point is interpolated between the two 1 dB steps that bracket 1 dB of compression. A staircase that never compresses by 1 dB fails, as does one already compressed by 1 dB at −18 dBm.
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis. The quad is frozen once switched and once at its crossing, noise made after the quad is read at the 20 MHz output, and noise made ahead of it is read at 2.42 GHz at the transconductor drains.
+The loop_gain figure is the largest of three states of the quad, the crossing and either switched state.
 
-The injection_advantage row is a stretch row and is unmet. The plan expected that. Reaching 6 dB needs the transconductors near gm/ID 4.4, whose VDSAT does not fit the 1.14 V stack.
+The noise figure is an estimate, because ngspice has no periodic noise analysis. The quad is frozen once switched and once at its crossing. The noise bench gave an NF of 36.8 dB at 1 kHz and 18.5 dB at 100 kHz, and a 1/f corner of 240 kHz at tt. The injectors set most of it, as the datasheet's Noise section describes.
+
+The injection_advantage row is a stretch row and is unmet. Reaching 6 dB needs the transconductors near gm/ID 4.4, whose VDSAT does not fit the 1.14 V stack.
 
 ### Drawn core (signoff/core.toml)
 
-DRC found no violation in the kit's deck, LVS matched, and the extraction held 360.6 fF of wiring capacitance. The core_gain row, the conversion gain with the core extracted, gave 8.73 dB at tt, 8.42 dB at ss_cold, 8.53 dB at ss_hot and 8.74 dB at ff_cold. Its bench runs the whole mixer, and the gain deck takes bias, lo_buffer and if_buffer from cells/ as schematics, which signoff notes as kit devices in no layout. The area is 12,927 µm².
+DRC found no violation in the kit's deck, LVS matched, and both planted faults were caught. The core_gain row gave 7.57 dB at tt, 7.87 dB at ss_cold, 6.78 dB at ss_hot and 7.91 dB at ff_cold. Its bench runs the whole mixer, and the gain deck takes bias, lo_buffer and if_buffer from cells/ as schematics. The area is 16,302 µm².
 
 ### Mismatch (signoff/mismatch.toml)
 
@@ -67,42 +73,51 @@ Twenty fixed seeds ran on the extracted core at the corners where matching costs
 
 | row | limit | corner | least | greatest |
 |---|---|---|---|---|
-| gain_mismatch | ≥ 6 dB | ss_hot | 8.13 dB | 8.98 dB |
-| gain_sigma (stretch, against the first circuit's 0.54 dB) | ≤ 0.54 dB | ss_hot | 0.20 dB | |
-| saturation_mismatch | ≥ 0 mV | ss_hot | 10.0 mV | 54.0 mV |
-| loop_gain_mismatch | < 0.8 | ff_cold | 0.197 | 0.224 |
+| gain_mismatch | ≥ 6 dB | ss_hot | 6.54 dB | 7.04 dB |
+| gain_sigma (stretch) | ≤ 0.54 dB | ss_hot | 0.14 dB | |
+| saturation_mismatch, from −14 dBm up to each seed's compression point | ≥ 0 mV | ss_hot | 82.2 mV | 107.2 mV |
+| loop_gain_mismatch | < 0.8 | ff_cold | 0.228 | 0.255 |
 
 ### Crossings (signoff/crossings.toml)
 
 | row | limit | ss_hot_bcs | ss_cold_bcs | ff_hot_low | ff_cold_wcs |
 |---|---|---|---|---|---|
-| gain_crossings | ≥ 6 dB | 7.15 dB | 7.17 dB | 7.96 dB | 10.07 dB |
-| saturation_crossings | ≥ 0 mV | 37.6 mV | 34.5 mV | 57.2 mV | 132.7 mV |
-| iip3_crossings | ≥ −4 dBm | | | | no figure, listed |
+| gain_crossings | ≥ 6 dB | 5.10 dB, unmet | 6.40 dB | 4.78 dB, unmet | 9.38 dB |
+| saturation_crossings | ≥ 0 mV | 44.9 mV | −1.12 mV, unmet | 69.9 mV | 146.4 mV |
+| iip3_crossings | ≥ −4 dBm | −0.96 dBm | +0.64 dBm | −2.33 dBm | −1.88 dBm |
 
-ff_hot_low is ff at 85 °C and 1.14 V with bcs resistors, and ff_cold_wcs is ff at −20 °C and 1.26 V with wcs resistors. At ff_cold_wcs the iip3 bench refuses its figure, because the low-side IM3 slope is 3.408, just outside 2.6 to 3.4. Both intercepts it computed lie above −4 dBm (+4.66 and +2.81 dBm). Three follower designs moved that slope, and none met this row while keeping every locked row, as doc/failures.md records, so the row stays listed in signoff/pending with that figure. doc/crossings.md holds every bench at the four crossings, from `make crossings`.
+The gain at the crossings with bcs resistors and at ff_hot_low fell by 2 to 3 dB against the earlier circuit, far more than at the locked corners. No run has yet separated whether the stronger injection, the smaller LO swing or the wider quad causes it.
+
+ff_hot_low is ff at 85 °C and 1.14 V with bcs resistors, and ff_cold_wcs is ff at −20 °C and 1.26 V with wcs resistors. doc/crossings.md holds every bench at the four crossings from `make crossings`, on an earlier circuit.
+
+### Blocks not drawn yet
+
+The specification locks a gain row for the bias generator, the LO buffer, the IF buffer and the whole macro drawn, and for the quadrature core and its LO path drawn. Each has a configuration that runs its rows on the schematic, and each row stands in signoff/pending until its block is drawn. In this run every one of them was met on the schematic, with the least gain 6.78 dB (bias, lo_buffer and if_buffer, which run the extracted core), 7.73 dB (macro, whole schematic) and 8.32 dB (core_iq and lo_quadrature). macro_lo_feedthrough gave −55.3 dBc at the worst of 20 seeds.
 
 ### Quadrature version (signoff/quadrature.toml)
 
-The quadrature version shares the transconductors between an I and a Q quad, each with its own IF load and followers, and makes four 25% LO phases in a transistor-level polyphase, limiter and gate chain. doc/quadrature.md describes its design and benches. Its configuration simulates every block as a schematic, with the specification's limits on the mixer's rows.
+The quadrature version shares the transconductors between an I and a Q quad, each with its own IF load and followers, and makes four 25% LO phases in a transistor-level polyphase, limiter and gate chain. Its core, core_iq, is a cell of its own. doc/quadrature.md describes its design and benches. Its configuration simulates every block as a schematic.
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
-| gain_i: I channel conversion gain at −30 dBm | ≥ 6 dB | 8.69 dB | 8.37 dB | ss_hot |
-| gain_q: Q channel conversion gain at −30 dBm | ≥ 6 dB | 8.69 dB | 8.25 dB | ss_hot |
-| iip3: worse channel and side, −25 dBm per tone | ≥ −4 dBm | +2.74 dBm | +0.66 dBm | ss_hot |
-| p1db: worse channel | ≥ −14 dBm | −8.13 dBm | −9.84 dBm | ss_hot |
-| power: LO path included | ≤ 12 mW | 11.27 mW | (tt only) | |
-| loop_gain: largest over five quad states and both channels | < 0.8 | 0.100 | 0.101 | ff_cold |
-| settle: after a 10 µs supply ramp | ≤ 1 µs | 0.08 µs | 0.08 µs | tt, ss_cold, ss_hot |
-| saturation: least VDS − VDSAT at −14 dBm | ≥ 0 mV | 92.7 mV | 67.9 mV | ss_hot |
-| no_latch: IF DC shift after a −14 dBm burst | ≤ 5 mV | 0.000 mV | 0.000 mV | every corner |
+| gain_i: I channel conversion gain at −30 dBm | ≥ 6 dB | 8.86 dB | 8.44 dB | ss_hot |
+| gain_q: Q channel conversion gain at −30 dBm | ≥ 6 dB | 8.86 dB | 8.32 dB | ss_hot |
+| iip3: worse channel and side | ≥ −4 dBm | +1.60 dBm | +0.40 dBm | ss_hot |
+| p1db: worse channel | ≥ −14 dBm | −7.78 dBm | −8.86 dBm at the three corners that gave a figure | ss_hot |
+| power: LO path included | ≤ 12 mW | 11.16 mW | (tt only) | |
+| loop_gain: largest over five quad states and both channels | < 0.8 | 0.121 | 0.122 | ff_cold |
+| settle: after a 10 µs supply ramp | ≤ 1 µs | 0.08 µs | 0.08 µs | every corner |
+| lo_feedthrough: either channel, worst of 20 seeds | ≤ −40 dBc | −57.8 dBc | (tt only) | |
+| saturation: from −14 dBm up to the corner's compression point | ≥ 0 mV | 12.3 mV | −72.1 mV, unmet | ss_cold |
+| no_latch: IF DC shift after each of the same bursts | ≤ 5 mV | 0.000 mV | 0.000 mV | every corner |
+| sink_saturation (project's own) | ≥ 0 mV | 143.8 mV | −23.1 mV, unmet | ss_cold |
 
 | printed figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| I/Q gain error | 0.001 dB | 0.236 dB | 0.113 dB | 0.088 dB |
-| I/Q phase error, from 90° | 0.020° | 0.221° | 0.134° | 0.046° |
-| least overlap of adjacent LO phases | 9.7 ps | 22.2 ps | 14.1 ps | 7.3 ps |
+| compression found by the invariants bench | −7.72 dBm | −5.81 dBm | −8.81 dBm | −7.28 dBm |
+| I/Q gain error | 0.001 dB | 0.235 dB | 0.119 dB | 0.084 dB |
+| I/Q phase error, from 90° | 0.024° | 0.353° | 0.207° | 0.081° |
+| least overlap of adjacent LO phases | 9.4 ps | 22.0 ps | 13.9 ps | 7.3 ps |
 
 ## Ports
 
@@ -123,13 +138,14 @@ On a fresh machine, run:
 ```
 make layout      # draw, extract and merge the core, and draw doc/core.png
 make sim         # draw the core, then every bench at tt, printing its figures and its time
-make test        # the gm/ID tables, the measurement and rule tests, the layout and its rules, then signoff run on every configuration in signoff/
+make test        # the gm/ID tables, the measurement, rule and centroid tests, the layout and its rules, then signoff run on every configuration in signoff/
 make crossings   # every bench once at the four crossings, outside CI
 make model       # compile model/mixer.va into build/model/mixer.osdi
 make leakage     # fit the model at tt and compare it with the transistors under leakage, into doc/leakage.md
 make curves      # the datasheet's transistor curves at tt into runs/curves/, and their plots
 make records     # fit the model at tt, run the beat-tone SFDR records into runs/records/, and plot them
 make plots       # redraw every datasheet plot in doc/ from the committed CSV files
+make gradient    # the core with a linear threshold gradient in x and in y, at tt, outside CI
 make sim-quadrature  # every bench of the quadrature version at tt
 ```
 
@@ -140,30 +156,30 @@ make sim-quadrature  # every bench of the quadrature version at tt
 | block | file | contents |
 |---|---|---|
 | rf_gm | cells/rf_gm.spice | two NMOS common-source transconductors, 24 × 1 µm at L 0.13 µm, 1.0 pF cap_cmim couplers, 5 kΩ rppd gate feeds |
-| quad | cells/quad.spice | four NMOS switches, 60 µm at L 0.13 µm |
+| quad | cells/quad.spice | four NMOS switches, 120 µm at L 0.13 µm |
 | if_load | cells/if_load.spice | 0.44 kΩ rppd loads, 225/0.5 µm PMOS injectors, RB 1.35 kΩ and RC 7.6 kΩ gate networks (k = 0.15), anti-parallel NMOS limiters, 0.43 pF cap_cmim across x-y |
 | lo_buffer | cells/lo_buffer.spice | per phase a cap_cmim coupler, a self-biased inverter, two tapered inverters and a cap_cmim divider onto the quad gates, biased from v_locm |
 | bias | cells/bias.spice | Widlar copy of ibias for the core current, a vb_rf reference of eight transconductor fingers (24:8), a v_inj replica with a long-channel sink, a v_locm replica on an rppd level, a vb_sf replica |
-| if_buffer | cells/if_buffer.spice | NMOS source followers with NMOS sinks |
+| if_buffer | cells/if_buffer.spice | NMOS source followers of 216/0.5 µm with 144/1 µm NMOS sinks |
 | core | cells/core.spice | rf_gm, quad and if_load, the drawn cell |
 | mixer | cells/mixer.spice | the top level |
 
-Each device is sized from the gm/ID tables in sizing/tables/, which sizing/gmid.py sweeps from the kit's models. The table below sets the first-cut targets of the plan against where the circuit landed at tt in the run above, from the gain, loopgain, power and noise benches.
+Each device is sized from the gm/ID tables in sizing/tables/, which sizing/gmid.py sweeps from the kit's models. The table below sets the first-cut targets of the plan against where the circuit with the 120 µm quad landed at tt, from `signoff sim --schematic` runs of the gain, loopgain, power and noise benches.
 
 | quantity | first-cut target | landed at tt |
 |---|---|---|
-| injector current | 0.19 mA | 0.234 mA |
-| injector gm/ID | 15 | 13.9 |
-| VRL | 0.24 V | 0.247 V |
-| loop gain L, quad at the crossing | 0.15 | 0.151 |
-| node gain Gnode | 2.6 to 2.8 | 3.54 |
-| LO peak at the quad gates | 0.20 V | 0.184 V |
-| supply power | 6.0 mW | 5.83 mW |
-| DSB noise figure estimate | 13 dB | 13.2 dB |
+| injector current | 0.19 mA | 0.311 mA |
+| injector gm/ID | 15 | 12.4 |
+| VRL | 0.24 V | 0.217 V |
+| loop gain L, quad at the crossing | 0.15 | 0.165 |
+| node gain Gnode | 2.6 to 2.8 | 3.15 |
+| LO peak at the quad gates | 0.20 V | 0.103 V |
+| supply power | 6.0 mW | 5.82 mW |
+| DSB noise figure estimate | 13 dB | 13.5 dB |
 
-Gnode is above the plan's aim because the crossings at 85 °C with bcs resistors set the floor of the gain window (C1 in doc/design_review.rst). At the locked corners it spans 3.39 (ss_cold) to 3.54 (tt), and VRL spans 0.228 V (ff_cold) to 0.262 V (ss_hot), within the plan's ±40 mV, so v_inj needs no servo.
+Gnode is above the plan's aim because the crossings at 85 °C with bcs resistors set the floor of the gain window (C1 in doc/design_review.rst). At the locked corners it spans 2.94 (ss_hot) to 3.21 (ss_cold), and VRL spans 0.200 V (ff_cold) to 0.235 V (ss_cold), within the plan's ±40 mV, so v_inj needs no servo.
 
-The bias references are built for matching. The transconductor reference is eight fingers of the transconductor's own 1 µm finger, the v_inj sink a long-channel mirror of the Widlar current, and the v_locm and vb_sf replicas are twice their first size. The v_locm level is an rppd that carries equal shares of a plain copy of ibias and of the Widlar current. The first share alone makes v_locm follow the resistor corner, and the second alone makes it rise from cold to hot, so the blend leaves the transconductors and the quad the most margin. The LO peak at the quad gates is 0.18 V rather than the plan's 0.20 V, which gives the conducting quad device 25 mV more at ss_hot for 0.2 dB of gain. doc/failures.md records each step.
+The bias references are built for matching. The transconductor reference is eight fingers of the transconductor's own 1 µm finger, the v_inj sink a long-channel mirror of the Widlar current, and the v_locm and vb_sf replicas are twice their first size. The v_locm level is an rppd that carries equal shares of a plain copy of ibias and of the Widlar current. The first share alone makes v_locm follow the resistor corner, and the second alone makes it rise from cold to hot, so the blend leaves the transconductors and the quad the most margin. The LO peak at the quad gates is 0.10 V rather than the plan's 0.20 V. The 120 µm quad switches fully at that swing, since its overdrive at full current is 0.07 V, and the low gate level keeps the conducting device saturated up to compression. The injectors carry 0.41 of the core current at tt rather than the plan's quarter, which lowers VRL and lifts the IF nodes. doc/failures.md records each step.
 
 ## Layout
 
@@ -171,29 +187,53 @@ The core (rf_gm, quad and if_load) is drawn by layout/core.py, a gdstk script th
 
 ![Core layout](doc/core.png)
 
-doc/core.png is generated by layout/picture.py in `make layout`. The cell is symmetric about a vertical axis, with x on the left half and y on the right.
+doc/core.png is generated by layout/picture.py in `make layout`. The cell is drawn about a vertical axis. Above the quad x runs on the left half and y on the right.
 
 | region | contents |
 |---|---|
-| bottom | rf_p and rf_n enter on TopMetal1 from the bottom edge into the 26 × 26 µm couplers. The transconductors are 12 interdigitated units of 4 fingers with a dummy finger at each end, over the 1.8 µm vss bus, which is also the bottom of the substrate ring. The gate feeds stand beside the ring. |
-| middle | Each switch is split into two halves of 15 fingers. By gate, the top row reads ABBA (px nx py ny) and the bottom row BAAB (nx px ny py), with dummies at the row ends. d_p and d_n run between the rows. gate_p enters at the left side and gate_n at the right side, and each LO pair twists once under the x or y trunk. |
-| top | The limiters sit just above the substrate ring. The resistor bank interleaves RL, RC and RB with dummy strips. The injectors are 18 units of 5 fingers, interdigitated in two rows in one NWell inside an ntap ring, and the pole capacitor sits on the axis. x and y leave from the top edge on Metal4. |
+| bottom | rf_p and rf_n enter on TopMetal1 from the bottom edge into the 26 × 26 µm couplers. The transconductors are 12 units of 4 fingers, p n p n p n left of the axis and n p n p n p right of it, with a dummy finger at each end, over the 1.8 µm vss bus, which is also the bottom of the substrate ring. The gate lines and the drain lines run on Metal3, and each pair swaps places on the axis. The gate feeds stand beside the ring. |
+| middle | Each switch is split into two halves of 15 fingers. The top row reads px nx py ny and the bottom row ny py nx px, with dummies at the row ends. d_p and d_n run between the rows and swap places on the axis. gate_p enters at the left side and gate_n at the right side, and each LO pair twists once in each gap between two halves. |
+| top | The limiters sit just above the substrate ring, one on each side of the axis. The resistor bank holds each RL as two halves of 2 µm, x y y x about the axis, and beyond them RC and RB with dummy strips. The injectors are 18 units of 5 fingers in two rows of slots in one NWell inside an ntap ring, and the pole capacitor sits on the axis. x and y leave from the top edge on Metal4. |
 
-The substrate ring encloses the transconductors and the quad, and every dummy has its gate, source and drain on vss. The injector array has no dummies.
+The substrate ring encloses the transconductors and the quad, and every dummy there has its gate, source and drain on vss. The middle slot of each injector row holds a dummy unit with its gate, source and drain on vdd.
 
-`signoff run signoff/core.toml` gave these results in the run above.
+### Common-centroid arrangement
+
+The quad, the transconductors, the injectors and the loads are common-centroid, so a linear gradient across the core moves the devices of each matched group alike. Each switch's two halves sit point-symmetric about the centre of the quad array, one in each row, so all four switches have their centroid at that centre. Along each row d_p and d_n alternate. The transconductor units are mirrored about the axis, so xgm_p and xgm_n share their centroid as well. Mirrored about the axis, the quad and the lines of the quad and the transconductors map onto themselves with x and y and d_p and d_n swapped, except where two lines cross on the axis, so x and y couple nearly alike to each LO line.
+
+The injectors' 45 fingers a device make an odd number of units of any size, so no symmetry of two rows maps each device onto itself. Their units stand in two rows of slots at one pitch, x y y x y d x x y x y in the bottom row and x y y x d y x x y in the top row, where d is the dummy. Each device has five units in the bottom row and four in the top row, and in each row its units' distances from the axis add up to zero, so both share one centroid. INJECT_ROWS in layout/core.py holds the two rows, and the script stops unless they place every finger of both devices. The two halves of each load are connected in parallel, and LVS merges them into the cell's single resistor. The limiters are single fingers and stay mirrored about the axis.
+
+In the top row the halves of px and nx lie left of the axis, beside the x trunk, and those of py and ny right of it. Each row ties its drains at the outer height to a Metal3 line over its own halves. In the bottom row the halves lie on the far side of their trunks, so each node's line returns at the inner height, and the two cross on the axis with x on Metal2. The gate lines g_p and g_n of the transconductors both run on Metal3 with Metal2 stubs. g_p is the near line left of the axis and the far one right of it, and g_n the other way round, so both carry three near and three far stubs and lines of equal length but for the crossing. The drain lines d_p and d_n swap places on the axis in the same way, and so do the channel lines d_p and d_n between the quad rows.
+
+layout/core.py prints the offset of each member's centroid from its group's centre, and writes them with every unit's position to build/layout/units.json. A MOS unit's centroid is that of its channels, Activ under GatPoly in the kit's PCell, and a resistor's that of its cell.
+
+| group | members | offset |
+|---|---|---|
+| quad | px, py, ny, nx | 0 in x and y for each |
+| transconductors | p, n | 0 in x and y for each |
+| injectors | x, y | 0 in x and y for each |
+| loads | x, y | 0 in x and y for each |
+| limiters | x, y | ∓0.905 µm in x, 0 in y |
+
+On the layout of commit b67491a, which placed px and nx left of the axis and py and ny right of it, px and py stood 19.9 µm apart, and p and n of the transconductors 3.34 µm. On commit ae4a8b0 the injectors stood 0.922 µm apart in y, the loads 7.0 µm and the limiters 8.81 µm apart in x. tests/test_centroids.py draws the core and holds the quad, transconductor, injector and load offsets within 1 nm, for the cells' switch and for switches of 100 and 120 µm in fingers of 2 µm, and prints the limiters' offsets. doc/layout.md gives the threshold gradient runs of each layout.
+
+The quad's placement follows SIZES["switch"] in layout/core.py, so a wider switch needs only a change of that entry and of cells/quad.spice. Any even finger count from 16 up is drawn, with fingers of at least 1.94 µm, and the script stops on any other. The substrate ring, the gate feeds and the couplers move out with the quad's width, while the x and y trunks stay 9.95 µm from the axis. `make layout` followed by DRC, LVS and `make rules` passed on copies with 100 µm in 50 fingers and 120 µm in 60 fingers, at 15,177 and 16,302 µm². With the injectors and loads of this layout, the copy with 120 µm in 60 fingers passed `signoff run signoff/core.toml --only drc,lvs` and `make rules` again.
+
+`signoff run signoff/core.toml -j 2` on commit 7413b29 gave these results and ended SIGNOFF PASS. Both planted faults were caught. The Results section's figures for the drawn core come from an earlier layout.
 
 | check | result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
 | LVS, Magic and netgen | match |
-| extracted core | 284 instances (266 MOS fingers), 140 capacitors, 361 fF of wiring |
+| extracted core | 295 instances (276 MOS fingers, 10 of them dummies on vdd), 142 capacitors, 378 fF of wiring |
 | area | 117.2 × 110.3 µm, 12,927 µm² |
-| core_gain at tt, ss_cold, ss_hot, ff_cold | 8.73, 8.42, 8.53, 8.74 dB |
+| core_gain at tt, ss_cold, ss_hot, ff_cold | 8.29, 8.04, 8.05, 8.31 dB |
+
+The same gain bench on the merged netlist of commit ae4a8b0 (`signoff sim signoff/core.toml gain --corner tt`) gave 8.32 dB.
 
 Magic writes one MOS instance a finger. One gain run at ss_cold on that netlist (`signoff sim signoff/core.toml gain --corner ss_cold`), made before the bias and the LO divider reached their present sizes, took 131 s and gave 8.28 dB, against 22 s for the schematic at tt, on a machine shared with other simulations. `make layout` therefore also writes build/layout/core_merged.spice with layout/merge.py. It merges each device's parallel fingers into one instance with ng and the summed junction areas and perimeters, and keeps every capacitor that Magic extracted. signoff/core.toml names it as the core's extracted netlist, and the same run on it took 23 s. The merged netlist gives 0.34 dB more gain and a larger LO swing at the quad gates, 0.217 V against 0.193 V. The design review expects the kit's fixed gate fringe, counted once a finger, to load each quad gate node by about 46 fF, but no run has separated that cause.
 
-In the extracted netlist x couples 1.89 fF to gate_p and 2.48 fF to gate_n, and y 1.96 fF and 2.38 fF, so the LO that reaches the IF nodes through the wiring is mostly common mode. The two nodes do not see the LO lines exactly equally, and the source of the 0.5 fF imbalance was not found. With nominal devices the LO line at the IF lies between −95.8 and −100.3 dBc at the crossings, and over 20 seeds at tt the worst is −55.4 dBc, so mismatch rather than wiring sets the feedthrough.
+In the extracted netlist of commit 7413b29 the capacitors join x to gate_p with 2.79 fF and to gate_n with 2.78 fF, and y with 2.80 fF and 2.71 fF, so the LO that reaches the IF nodes through the wiring is mostly common mode. The imbalance that is left, 0.08 fF, follows the metals of the LO pair under the bottom quad row. Part of it came from the crossing of x and y there, which now puts x on Metal2 and so takes 0.046 fF off the rest. doc/layout.md gives the extraction runs, and the source of the remaining 0.072 fF was not found. With nominal devices `signoff sim signoff/mixer.toml feedthrough --corner tt --samples 0` puts the LO line at the IF at −103.9 dBc, against −97.7 dBc on commit ae4a8b0. On commit 1e50bdc the same bench over its 20 seeds at tt (`-j 2`, without `--samples`) gave −58.5 dBc at worst, at seed 5, so mismatch rather than wiring sets the feedthrough. That run was not repeated on this layout. On commit 1e50bdc `signoff sim signoff/mixer.toml invariants --corner ss_hot` gave a saturation margin of 34.5 mV, set by the conducting quad device with the transconductors at 82.1 mV over the LO cycle, and a latch residue of 0 mV. Neither the invariants nor the crossings were rerun on this layout.
 
 ## Model
 
@@ -278,32 +318,57 @@ theta_deg counts only the lag of the gate drive behind the LO port. The held cor
 
 ## Benches
 
-Each bench instantiates `mixer` with real source impedances (50 Ω per side) and the 10 kΩ ∥ 1 pF load. Most are plain ngspice decks in benches/, and each post script in benches/post/ measures the raw file with the measure package. The loopgain, invariants, noise, resistive and model benches are commands in benches/ that write their decks at run time. The transient step is limited to 5 ps, and every window is 50 ns of whole periods. The times are wall-clock times of `signoff sim signoff/mixer.toml BENCH --corner tt` on the extracted core, on one ngspice thread a run, while three or four other simulations shared the machine.
+Each bench instantiates `mixer` with real source impedances (50 Ω per side) and the 10 kΩ ∥ 1 pF load. Most are plain ngspice decks in benches/, and each post script in benches/post/ measures the raw file with the measure package. The iip3, p1db, loopgain, invariants, noise, resistive and model benches are commands in benches/ that write their decks at run time. The transient step is limited to 5 ps, and every window is 50 ns of whole periods, except the feedthrough bench's 10 ns of whole LO periods. The times are wall-clock times of `signoff sim signoff/mixer.toml BENCH --corner tt` on the extracted core, on one ngspice thread a run, while three or four other simulations shared the machine.
 
 | bench | rows | stimulus | time at tt, extracted |
 |---|---|---|---|
 | convert | converts_tt, converts | −30 dBm at 2.42 GHz | 31 s |
 | gain | gain | −30 dBm at 2.42 GHz | 32 s |
-| iip3 | iip3 | one tone at −32 dBm for the leak, then two tones at −32 and −27 dBm each, windows from 250 ns | 211 s |
-| p1db | p1db | −30 dBm, then 1 dB steps from −18 dBm to the first step past 1 dB of compression, at most to −3 dBm | 322 s (11 steps) |
+| iip3 | iip3 | one transient: a tone at −32 dBm, the second tone joining at 300 ns, both raised to −27 dBm at 375 ns, windows from 250, 325 and 400 ns; a transient 5 dB lower for each pair refused | 158 s |
+| p1db | p1db | one transient of −30 dBm, then −18 to −3 dBm in 3 dB steps of 55 ns, and one of the two 1 dB levels inside the bracketing pair | 176 s (8 levels) |
 | power | power | LO only | 45 s |
 | loopgain | loop_gain | .ac with every injector gate broken and driven in antiphase, in three quad states | 3 s |
-| startup | settle | 10 µs ramp of vdd and ibias, LO started at the ramp's end | 322 s |
-| feedthrough | lo_feedthrough | LO only, 20 mismatch seeds | 112 s (20 seeds, in parallel) |
-| invariants | saturation, no_latch | −14 dBm burst from 100 to 300 ns | 137 s |
+| startup | settle | 10 µs ramp of vdd and ibias, LO started at the ramp's end, 0.3 µs after it | 98 s |
+| feedthrough | lo_feedthrough | LO only, 40 ns, 20 mismatch seeds | 112 s (20 seeds of 110 ns, in parallel) |
+| invariants | saturation, no_latch, sink_saturation | a −30 dBm reference burst, then 100 ns bursts in 1 dB steps from −14 dBm to the first step past 1 dB of compression, and one burst at the interpolated point | 375 s (6 bursts, schematic core) |
 | resistive | injection_advantage | the product and the resistive-load version side by side | 64 s |
 | noise | noise_figure | .noise with the quad frozen in two states, at 20 MHz and swept from 1 kHz to 100 MHz | 3 s |
 | model | model_gain, model_cg | block runs that fit the Verilog-A model, then the gain stimulus on the transistors and on the model | 227 s |
 
 The loopgain, invariants and noise benches read the core from the netlist that signoff gives them and flatten it, naming each inner net by its path with `_` between levels (xgm_gate_p, xload_gate_x). They find their devices by terminal nets, so the same code serves the schematic and the extracted core, where the devices are renumbered and each finger can be an instance of its own. The injectors are the PMOS fingers from vdd to x or y, the transconductors the NMOS fingers from d_p or d_n to vss, and the switches the NMOS fingers from x or y to d_p or d_n. measure/netlist.py does the flattening and the search.
 
-The loopgain bench breaks every injector finger's gate behind a 1 GH choke that holds the DC point, drives the broken gates through 1 F in antiphase, and reads the differential return at 1 kHz. The switched states hold the quad gates through 10 Ω. The invariants bench saves VDSAT and the current of every transconductor and switch finger by the names it found, and takes the worst finger. The noise bench sorts the contributors into blocks by their terminal nets.
+The loopgain bench breaks every injector finger's gate behind a 1 GH choke that holds the DC point, drives the broken gates through 1 F in antiphase, and reads the differential return at 1 kHz. The switched states hold the quad gates through 10 Ω. The invariants bench saves VDSAT and the current of every transconductor and switch finger by the names it found, and of the follower sinks, and takes the worst finger. Its bursts run in one transient, 250 ns apart, with 100 ns of quiet after each and a 50 ns window for the IF DC. The control block stops the transient at each burst's edges, sets the next level, estimates the burst's compression from the last 50 ns of its 20 MHz line, and ends the staircase one step after 1 dB, with a last burst at the level interpolated between the two steps that bracket it. The bench then measures every burst again from the raw file with the measure package, and fails if the last burst lies more than 0.1 dB from the point that it finds, or if no step up to −3 dBm is compressed by 1 dB. Its figures are the worst over the bursts from −14 dBm up to that point, each printed with the level where it falls, and it prints the margins and the residue of every burst. The noise bench sorts the contributors into blocks by their terminal nets.
 
 The resistive bench compares the product with the resistive-load version on the schematic, as the specification judges that row. It copies rf_gm, quad, if_load, core and mixer from cells/ at run time under names ending in _schematic, so it never uses a core that the configuration defines. The comparison netlist, benches/resistive_load.spice, is used by that bench alone.
 
 The LO buffer has a standalone bench of its own, tests/cases/lo_buffer_bench.sp, with the quad's gate load as kit devices. Run it with `ngspice -b lo_buffer_bench.sp` in tests/cases/ beside a .spiceinit that loads the kit's OSDI models.
 
 The measurement package, measure/, reads ngspice raw files (binary and ASCII) and computes lines, gain, IIP3, P1dB and settling from coherent windows. Its tests in tests/ use synthetic signals with known answers and raw files that ngspice writes at test time.
+
+### Stepped benches
+
+The iip3, p1db, startup and feedthrough benches were shortened without a change of row or check. The table gives the wall-clock times at tt of `signoff sim signoff/mixer.toml BENCH --corner tt --out build/me/NAME` before and after, run one or two at a time on one ngspice thread each, while other simulations shared the machine (load average 4 to 6).
+
+| bench | before | after | what changed |
+|---|---|---|---|
+| iip3 | 234 s | 158 s | three transients of 300 ns became one of 450 ns |
+| p1db | 412 s | 176 s | twelve transients of 110 ns became one of 440 ns and one of 165 ns |
+| startup | 328 s | 98 s | the record after the ramp fell from 1.2 µs to 0.3 µs |
+
+Each stepped transient checks that every window holds its intended source level within 0.05 dB. After each change of the tones the iip3 bench waits 25 ns before its next window, and the p1db bench 4 ns after a 1 ns ramp. At tt the stepped iip3 bench gave +2.567 dBm against +2.589 dBm from three separate transients, with slopes of 3.109 and 3.090 against 3.151 and 3.077 and a leak margin of 34.72 dB against 34.45 dB. The p1db staircases gave −8.791 dBm against −8.777 dBm from separate transients, and their gains at the levels that both runs hold lay within 0.016 dB of each other.
+
+The startup post script fails if any quantity still drifts over the final 100 ns by more than a tenth of its 1% band, comparing the means of the two halves. In the 1.2 µs record at tt every quantity's mean over 10.2 to 10.3 µs lay within 0.0004% of its mean over 11.1 to 11.2 µs, and the settling times were the same. The shorter run at tt printed a final drift of −0.00039% and a settling time of 0.02 µs.
+
+The feedthrough bench ran 110 ns and read its window from 60 to 110 ns. It now runs 40 ns and reads 10 ns, 24 LO periods, from 30 ns. The bias still settles there with its time constant near 18 ns, but the LO line and the offsets are differential and barely see it. The bench prints the drift of the output offset and of v_locm across its window, as the second half's mean less the first's. The quadrature version's feedthrough bench changed the same way. `python3 sweeps/feedthrough_window.py VERSION FOLDER` reads the 20 records of a `signoff sim` run of the old deck at tt and gives the largest move of each shorter window against the old one, and `--against NEW` compares the figures that two runs printed, seed by seed. The old runs were made on commit 6d13d85, the new on commit fa7bfba, each as `signoff sim signoff/CONFIG.toml feedthrough --corner tt -j 2` under `/usr/bin/time -v`.
+
+| version | largest lo_if_dbc move | largest offset move | worst seed, old deck | worst seed, new deck | CPU, 20 seeds, old and new |
+|---|---|---|---|---|---|
+| mixer | 0.128 dB | 0.039 mV | −55.120 dBc, seed 3 | −55.098 dBc, seed 3 | 581 s and 232 s |
+| quadrature | 0.100 dB | 0.019 mV | −58.049 dBc, seed 2 | −58.008 dBc, seed 2 | 1794 s and 644 s |
+
+A window of 10 ns from 20 ns also met both bounds on the quadrature version, but moved the mixer's offsets by 0.119 mV, and one from 10 ns moved its LO line by 0.86 dB, so both benches keep 30 ns. layout/gradient.py reads the same window from 30 to 40 ns.
+
+The gain bench's window starts at 60 ns while v_locm still settles with its 18 ns time constant, and it prints v_locm_drift_mv across its window. In a 310 ns run of the gain stimulus (a copy of benches/gain.sp, run with `signoff sim` outside the repository's configurations) the gain over the window from 260 ns lay 0.0035 dB below that of the window from 60 ns at tt, with −0.37 mV of drift across the first window, and 0.0047 dB below at ss_cold, with −0.46 mV. The window therefore stays at 60 ns.
 
 ## Curves and records
 
@@ -343,7 +408,7 @@ Without leakage the largest other line is the beat's third harmonic at 6 MHz. Wi
 
 ## Layout rules
 
-Besides the kit's DRC deck, layout/rules.py measures two of the kit's rules on a flattened GDS file. Run it as `$PYTHON_EXE layout/rules.py FILE`, adding `--top CELL` when the file has more than one top cell. `make rules` runs it on build/gds/core.gds, and `make test` runs that target. On the drawn core it checked 28 N+ areas and 487 metal shapes and found no violation.
+Besides the kit's DRC deck, layout/rules.py measures two of the kit's rules on a flattened GDS file. Run it as `$PYTHON_EXE layout/rules.py FILE`, adding `--top CELL` when the file has more than one top cell. `make rules` runs it on build/gds/core.gds, and `make test` runs that target. On the core of commit 7413b29 it checked 28 N+ areas and 533 metal shapes and found no violation.
 
 | rule | space or reach | condition |
 |---|---|---|
@@ -370,10 +435,14 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 
 ## Open items
 
-signoff/pending lists one row, the iip3 case at ff_cold_wcs that the bench refuses, with its intercepts and the reason it stays open. These parts are built but carry known limits.
+signoff/pending lists the blocks not drawn yet, the quadrature version's saturation and sink_saturation rows, the crossings' gain and saturation rows, and the CI time. Each row there gives its figure.
 
-- The SFDR records run on the model fitted at tt alone, and no transistor run stands beside them beyond the leakage comparison of doc/leakage.md. The transistor curves exist at tt alone.
-- The quadrature version has no planted fault and no mismatch run, and its power at tt keeps 0.73 mW of margin to its 12 mW row.
-- The IF path's 1/f corner stays at 721 kHz. Longer followers brought it to 294 kHz but cost the locked iip3 row its figure at ss_cold.
-- Several benches take longer than the plan's 3 minutes at one corner, the mixer's iip3, p1db and startup and the quadrature version's iip3, p1db, startup and invariants.
+- The clean-clone run failed on signoff/crossings.toml and signoff/quadrature.toml. Their unmet rows now stand in signoff/pending, and the quadrature p1db bench now reaches −3 dBm, but no whole run of CI has been made since.
+- CI took 80 min 1 s on a clean clone, against an aim of 30 min. The stepped invariants benches dominate, and doc/ci_time.md gives the CPU time of every bench.
+- The mixer's gain has 0.78 dB of margin at ss_hot, and the crossings with bcs resistors lost 2 to 3 dB of gain on the 120 µm quad.
+- The IF path's 1/f corner is 240 kHz at tt, against an aim of 100 kHz for FMCW beat tones. The injectors set it, and a corner of 100 kHz needs about four times their gate area in the drawn core (doc/failures.md).
+- The stronger injection moved the mixer's worst IIP3 from +0.76 dBm on the earlier circuit to −1.79 dBm and its worst P1dB from −10.12 dBm to −11.09 dBm.
+- The SFDR records run on the model fitted at tt alone, and the transistor curves exist at tt alone, both on the earlier circuit.
+- The quadrature version has no planted fault and no mismatch run.
+- The limiters are single fingers and stand 0.905 µm either side of their centre, and x couples 0.072 fF more than y to gate_n in the extracted core, from no shape that was found.
 - doc/failures.md keeps each design failure met on the way, and the known weakness of the injected share at ss_cold. doc/design_review.rst keeps the review's findings and the test or run that covers each.

@@ -32,6 +32,8 @@ The lowest gain is at the slow hot crossing with bcs resistors, and the least sa
 
 ## The case that gave no figure
 
-At ff_cold_wcs the iip3 bench refused its figure. The low-side IM3 slope between −32 and −27 dBm per tone was 3.408, just outside the 2.6 to 3.4 that the bench accepts. The intercepts it computed were +4.66 dBm (low side) and +2.81 dBm (high side), with the products 27.7 dB above the single-tone leak. The case is kept as the iip3_crossings row of signoff/crossings.toml at that corner and is listed in signoff/pending until the bench gives a figure there.
+In the run above the iip3 bench ran −32 and −27 dBm per tone alone, and at ff_cold_wcs it refused its figure. The low-side IM3 slope between the two levels was 3.408, just outside the 2.6 to 3.4 that the bench accepts. The intercepts it computed were +4.66 dBm (low side) and +2.81 dBm (high side), with the products 27.7 dB above the single-tone leak.
+
+The bench now steps both tones down by 5 dB while a pair is refused. In `signoff sim signoff/crossings.toml iip3 --corner ff_cold_wcs` the pair −32/−27 dBm was refused again with a low-side slope of 3.429, and the pair −37/−32 dBm qualified with slopes of 3.015 and 3.001 and the products 21.92 dB above the leak. It gave +3.37 dBm on the high side and +5.75 dBm on the low side. The iip3_crossings row of signoff/crossings.toml now runs at all four crossings, and `signoff run signoff/crossings.toml --only spec -j 1` met it at each, with −2.27 dBm at ff_hot_low the least.
 
 The gain and saturation rows of signoff/crossings.toml hold the other cases that once failed at the crossings (see doc/failures.md).

@@ -72,11 +72,17 @@ The followers and their sinks set the IF path's 1/f corner at 721 kHz at tt in t
 | 108/0.5 µm and 216/0.5 µm | 0.52 mA | 3.455, refused | 3.349, +3.21 dBm |
 | 108/0.5 µm and 180/0.5 µm | 0.44 mA | not run | 3.405, refused |
 
-The ss_cold figure of the second design comes from the whole mixer configuration in `bash .ci/run` on commit 583a374, and the others from `signoff sim` runs of the iip3 bench or whole runs of signoff/crossings.toml. The third design was tried because the quadrature version, whose four followers share the bias, gave 11.76 mW against its 12 mW power row at 0.52 mA. The first design is kept, since it alone meets every locked row. The crossings row at ff_cold_wcs stays unmet and listed, with intercepts of +4.66 and +2.81 dBm from its refused run. Which stage adds the fifth-order term that lifts the slope was not separated.
+The ss_cold figure of the second design comes from the whole mixer configuration in `bash .ci/run` on commit 583a374, and the others from `signoff sim` runs of the iip3 bench or whole runs of signoff/crossings.toml. The third design was tried because the quadrature version, whose four followers share the bias, gave 11.76 mW against its 12 mW power row at 0.52 mA. The first design is kept, since it alone meets every locked row. The crossings row at ff_cold_wcs stayed unmet and listed, with intercepts of +4.66 and +2.81 dBm from its refused run, until the bench stepped its levels, as the next entry records. Which stage adds the fifth-order term that lifts the slope was not separated.
+
+## IIP3 refused at ff_cold_wcs, and the stepped pair of levels
+
+The iip3 bench once ran a single tone and two tones at −32 and −27 dBm per tone, and refused a figure whose products stood less than 20 dB above the single tone's leak or whose IM3 slope between the two levels lay outside 2.6 to 3.4. At ff_cold_wcs, where the gain is highest, the low-side slope was 3.408, so the crossings row had no figure. The three follower designs of the entry above moved that slope without bringing every corner inside the range.
+
+A slope above 3 at the upper level is the mark of a fifth-order term, which falls by 2 dB against the third-order term for each dB that the tones fall. The bench now keeps both refusals but steps both tones down by 5 dB while a pair is refused, to a lower level of −47 dBm at the least, and measures the leak at the lower level of each pair. In `signoff sim signoff/crossings.toml iip3 --corner ff_cold_wcs` the pair −32/−27 dBm gave slopes of 3.429 and 3.225 and was refused. The pair −37/−32 dBm gave slopes of 3.015 and 3.001 with the products 21.92 dB above the leak, and an intercept of +3.37 dBm on the high side.
 
 ## Known weakness: injected share and gate-network noise
 
-The injected share falls from about 0.31 at tt to 0.14 at ss_cold (injector 101 uA against 229 uA at the crossing operating point). Each injector gate sits k·(VSG − VRL) above v_inj, and the PMOS replica that sets v_inj does not see that offset, which costs more current in moderate inversion when cold. The IF DC level still holds, since RL then carries the difference, but gain spread grows. The RB resistors also carry about 40% of the output noise in the .noise estimate. Neither was repaired. A replica that copies the divider offset, or a smaller k with a larger injector, would address both and is left open.
+The injected share falls from about 0.31 at tt to 0.14 at ss_cold (injector 101 uA against 229 uA at the crossing operating point). Each injector gate sits k·(VSG − VRL) above v_inj, and the PMOS replica that sets v_inj does not see that offset, which costs more current in moderate inversion when cold. The IF DC level still holds, since RL then carries the difference, but gain spread grows. The RB resistors also carry about 40% of the output noise in the .noise estimate. Neither was repaired. The narrower v_inj replica of the entry on saturation below compression later raised the share to 0.41 at tt and 0.25 at ss_cold in operating points of the schematic mixer, and the RB share of the output noise to 47%. A replica that copies the divider offset, or a smaller k with a larger injector, would address both and is left open.
 
 ## Model compressed 2 dB late and put the leakage DC at the wrong phase
 
@@ -87,3 +93,69 @@ Three runs at tt found where the transistors compress. They were ngspice decks o
 The held core's IF current carries the whole lag of the conversion. At tt it lags 13.6° beyond the gate drive's 115.3°, from the transconductor, the d_p node and the quad's steering. theta_rf_deg now puts that lag on the model's RF path, and `make leakage` then gave the model's IF DC within 2% of the transistors' at both lags.
 
 At ss_cold the free core compressed by 0.18 dB at −9 dBm, less than the 0.40 dB of the limiters' tanh alone. No fifth-order term can reduce that, so the bench leaves v_5 at its default there, and the model compresses more than the transistors' node. The followers were later returned to 27/0.13 µm, as the entry on the IM3 slope records, and the model bench refits on whichever circuit it is given.
+
+## Common-centroid quad raised the LO feedthrough
+
+The first common-centroid quad ran a Metal3 line for each IF node across the whole width of each row, x at the outer height in the top row and y in the bottom row. `signoff sim signoff/mixer.toml feedthrough --corner tt --samples 0` on that drawing gave an LO line of 38.5 µV at the output (−81.3 dBc), against 5.68 µV (−97.9 dBc) on the layout of commit b67491a. Each node's line lay beside one row's LO pair over the whole width, and that pair puts gate_n beside the row for 19.9 µm of the line and gate_p for 17.3 µm, with the other row the other way round. x then couples more to one gate and y to the other, which is the likeliest cause, though no run separated it. Each node's line now runs at the outer height only over its own halves, and in the bottom row it returns to its trunk at the inner height, crossing the other on the axis. That alone gave 12.8 µV (−90.9 dBc) in the same command. The channel lines and the transconductors' drain lines now swap places on the axis as well, and the source stubs of the right half mirror those of the left, so the drawing is its own mirror image with x and y and d_p and d_n swapped, except where two lines cross. The same command then gave 6.82 µV (−96.3 dBc).
+
+## Layout: IF offset from a gradient across the injector rows
+
+On the common-centroid core of commit 1e50bdc a threshold gradient of 1 mV per 10 µm in y still moved the IF DC offset by 0.11 mV (layout/gradient.py at tt). Runs with the gradient on one group at a time put the whole shift on the injector pair. Its 18 units of 5 fingers stood in two rows of nine, x y x y x y x y x over y x y x y x y x y, so x had five units in the bottom row and y five in the top row, and their centroids stood 0.922 µm apart. Since each device has 45 fingers, no unit size gives an even count a device. The rows became eleven and nine slots at one pitch with a dummy in the middle of each, and both devices now have five units in the bottom row and four in the top row, placed so that their distances from the axis add up to zero. The y gradient then moved the offset by 0.2 µV. doc/layout.md gives the runs.
+
+## Layout: x and y coupled unequally to the LO lines
+
+The extracted core of commit ae4a8b0 coupled x and y to the LO lines with a difference of 0.22 fF, and `signoff sim signoff/mixer.toml feedthrough --corner tt --samples 0` put the LO line at the IF at −97.7 dBc. Extraction runs of variants showed that the imbalance follows the metals of the LO pair under the bottom quad row. Part of it came from the crossing of x and y on the axis there, where y ran on Metal2 beside gate_p's Metal2 line. x now takes Metal2 at the crossing, which brought the difference to 0.08 fF and the LO line to −103.9 dBc. The remaining 0.072 fF between x and y on gate_n was not traced.
+## Stepped invariants bench took a compressed reference
+
+The invariants bench now steps its bursts from −14 dBm up to the corner's own compression point. Its first version measured each burst's gain against the −14 dBm burst, which at ss_hot was already about 0.3 dB compressed, so on the extracted core of commit b67491a it stopped at −8.90 dBm, where the p1db bench gives −10.12 dBm. The bench now runs a −30 dBm reference burst first and measures compression against it, as the p1db bench does.
+
+## Saturation lost below compression
+
+The same run (`signoff sim signoff/mixer.toml invariants --corner ss_hot`, extracted core of commit b67491a) showed how much headroom was missing.
+
+| burst | transconductors | conducting quad device | follower sinks |
+|---|---|---|---|
+| −14 dBm | 81.2 mV | 32.6 mV | −7.7 mV |
+| −12 dBm | 59.1 mV | −9.0 mV | −40.6 mV |
+| −10 dBm | 32.4 mV | −59.6 mV | −78.7 mV |
+
+At −10 dBm the two margins of the core added up to −27 mV, so no setting of v_locm alone could hold both. The attempts below ran on the schematic core in ngspice decks written for the purpose and not kept in the project. Each held a tone for 100 ns at each level, after a −30 dBm reference, and took the gain over the last 50 ns.
+
+The first attempt narrowed the LO swing at the quad gates with a 14 µm shunt capacitor in place of 10.8 µm. At ss_hot and −10 dBm the quad rose to +4.2 mV and the transconductors stayed at 31.1 mV, since their least margin falls at the LO crossing, where the gate level is v_locm. The gain fell by 0.77 dB. The second attempt widened the quad from 60 to 120 µm alone, which lowered VGS at full current and gave the transconductors 80.1 mV and the quad −46.8 mV. Both together gave 80.0 and −0.8 mV, with the gain 1.06 dB lower.
+
+The third attempt lengthened the followers to 108/0.5 µm, with 216/0.5 µm sinks. Their threshold at L 0.5 µm is 0.16 V below that at 0.13 µm, so the outputs at ss_cold rose from 0.26 to 0.42 V and the sinks kept 10.7 mV at −8 dBm. But the short sinks had been what compressed the mixer at ss_cold. Without them the compression point moved out to about −6.7 dBm, and at −6 dBm the transconductors stood at −5.8 mV and the quad at −99 mV, so the core itself had to compress earlier.
+
+The fourth attempt looked for that compression in the limiters. NMOS limiters of 8 and 16 µm at L 0.13 µm, of 4/0.5 µm and 8/1 µm, and PMOS limiters of 4/0.13 µm and 8/0.5 µm with their bulk on vdd changed the gain at ss_cold and −8 dBm by 0.17 dB at most, and the quad margin there from −28.6 mV to −18.7 mV at best. At a swing of 0.55 V across x and y none of them conducts enough, and the NMOS limiters' sources sit near 0.6 V, where the body effect raises their threshold. Sinks of 0.1 mA, which let the followers run out of current, compressed the mixer by only 0.91 dB at −8 dBm.
+
+The fifth attempt raised the injection. A narrower v_inj replica makes the injectors carry more of the core current, so RL drops less and the IF nodes sit higher. The mixer then also compressed earlier, while the quad and the transconductors were still saturated. The likeliest cause is the injector on the rising node, whose VSD shrinks with VRL, but no run separated it. With the replica at 10 µm in place of 25 µm the quad at ss_cold and −8 dBm rose to −2.6 mV, and the mixer was 1.04 dB compressed there. A 16 µm shunt capacitor, which brings the LO swing at the 120 µm quad to 0.10 V peak, then put the compression at ss_cold near −8.9 dBm with both margins above 45 mV.
+
+The kept design takes the 120 µm quad, the 16 µm shunt, a 12.5 µm v_inj replica, 216/0.5 µm followers and 144/1 µm sinks at 0.42 mA. `signoff sim signoff/mixer.toml invariants --corner CORNER --schematic` on this design gave the figures below.
+
+| corner | compression | saturation | set by | sinks | latch residue |
+|---|---|---|---|---|---|
+| tt | −11.45 dBm | 94.8 mV | transconductors | 299.3 mV | 0.000 mV |
+| ss_cold | −8.31 dBm | 33.3 mV | quad | 98.4 mV | 0.000 mV |
+| ss_hot | −11.63 dBm | 102.5 mV | transconductors | 214.7 mV | 0.000 mV |
+| ff_cold | −11.59 dBm | 76.7 mV | transconductors | 401.1 mV | 0.000 mV |
+
+Over 20 mismatch seeds at ss_hot (`signoff sim signoff/mismatch.toml invariants --corner ss_hot --samples 20 --schematic`) the saturation margin stayed between 78.7 and 109.3 mV.
+
+The earlier compression costs linearity. On the same design the iip3 bench (`signoff sim signoff/mixer.toml iip3 --corner CORNER --schematic`) gave −1.68 dBm at tt, +1.55 dBm at ss_cold, −2.20 dBm at ss_hot and −1.66 dBm at ff_cold, against +0.76 dBm at worst before, still above the specification's −4 dBm.
+
+## 1/f corner of 100 kHz out of reach with the drawn injectors
+
+The IF path's 1/f corner is aimed at 100 kHz for FMCW beat tones. `signoff sim signoff/mixer.toml noise --corner tt --schematic` on the design of the entry above gave 236.8 kHz, down from 720.8 kHz with the short followers. At 100 kHz the injectors carry 55.8% of the device noise, the RB resistors 15.7%, the quad 12.0% and the followers and sinks 5.8%. Judged from the NF at the two frequencies (18.30 and 13.46 dB), the device noise at 100 kHz stands about 3.2 times above its 20 MHz value, and a corner at 100 kHz needs 2 times. By the same estimate the injectors' flicker noise alone is about 1.6 times the 20 MHz device noise, so even quiet followers, quad and RB resistors would leave the corner above 100 kHz. With the quad, RB and follower shares as they are, the injectors would need about 3.6 times less flicker noise, which needs about four times their gate area at the same current density and a new IF pole. The injectors lie in the drawn core, so this is left open. The stronger injection that restored the headroom raised their share, since their flicker current grows faster than their bias current.
+
+## Quadrature invariants bench lost its probes when the core became core_iq
+
+`signoff sim signoff/quadrature.toml invariants --corner tt -j 1` on commit 47bdcd0 ran its 290 ns transient and then failed with "Error during 'write': no writable vector found". Commit e8af7b4 moved the transconductors, both quads and both IF loads of mixer_iq into the core_iq instance xcore, and the bench still saved the devices under @n.xdut.xgm and @n.xdut.xquad_i and the node v(xdut.d_p), which no longer existed. Commit 7928909 put xcore into every device path and into the d_p and d_n nodes that the bench saves and reads. x_i, y_i, x_q and y_q are ports of core_iq and keep their names.
+
+## Quadrature: quad out of saturation below compression
+
+The quadrature version shares quad.spice, bias.spice and if_buffer.spice with the mixer, so it took the 120 µm quad, the stronger v_inj and the longer followers. On that design `signoff sim signoff/quadrature.toml invariants --corner ss_hot --schematic` found compression at −8.81 dBm and the conducting quad device at −1.83 mV there, with the transconductors at 47.4 mV. Its IF loads inject 0.13 of their current, against the mixer's 0.41 at tt, so the mixer's remedy of an earlier, injector-set compression does not reach them, and the gate level of lo_quadrature was not moved. At ss_cold the run was stopped after nine bursts at 0.64 dB of compression. The rows stand in signoff/pending until the quadrature load and gate level are set for them.
+
+The clean-clone run on commit b278c39 measured every corner. The quadrature invariants bench found compression at −7.72 dBm (tt), −5.81 dBm (ss_cold) and −8.81 dBm (ss_hot). The least saturation margin was +12.3 mV at tt, −72.1 mV at ss_cold, −1.84 mV at ss_hot and −16.8 mV at ff_cold (compression −7.28 dBm), and at ss_cold the follower sinks fell to −23.1 mV. The quadrature version compresses later than the mixer, so its stages reach larger swings before 1 dB of compression, and the sinks' margin that holds the mixer up to −8.3 dBm at ss_cold does not reach −5.8 dBm.
+
+## Quadrature p1db ended before compression at ss_cold
+
+In the same run the quadrature p1db bench, then one staircase from −30 dBm up to −6 dBm, reached only 0.942 dB of compression at ss_cold, so it printed no figure. The later compression of the 120 µm quad had moved past the staircase's end. The staged staircase of benches/staircase.py, which the mixer's p1db shares and which reaches −3 dBm, replaced it.
