@@ -199,3 +199,11 @@ def measure(time, levels, outputs):
 def mask(time, step):
     """Points of the record inside one burst."""
     return (time >= step["start"]) & (time <= step["start"] + BURST)
+
+
+def report(results):
+    """Print each figure of (name, value, digits), and stop on one that is not a finite number."""
+    for name, value, digits in results:
+        if not numpy.isfinite(value):
+            raise SystemExit(f"{name} is not a finite number: {value}")
+        print(f"{name} = {value:.{digits}f}")

@@ -79,19 +79,8 @@ deck = f"""invariants: saturation and latching from -14 dBm up to compression
 .include {run.header}
 .include mixer.spice
 
-* Mixer with its baseband filter load
-xdut rf_p rf_n lo_p lo_n if_p if_n ibias vdd 0 mixer
-vdd vdd 0 {{vdd}}
-ibias vdd ibias 50u
-rload if_p if_n 10k
-cload if_p if_n 1p
-
-* LO at 2.40 GHz, 0 dBm available from 100 ohm
-vlo_p lo_source_p 0 sin(0 0.4472 2.4g)
-vlo_n lo_source_n 0 sin(0 -0.4472 2.4g)
-rlo_p lo_source_p lo_p 50
-rlo_n lo_source_n lo_n 50
-
+* Mixer with its baseband filter load and the LO at 0 dBm from 100 ohm
+{command.MIXER_INSTANCE}
 {bursts.sources()}
 .option method=gear reltol=1e-4
 .control
@@ -194,10 +183,7 @@ results = (
     ("latch_residue_mv", 1e3 * worst_residue["residues"]["if"], 3),
     ("latch_residue_level_dbm", worst_residue["level"], 2),
 )
-for name, value, digits in results:
-    if not numpy.isfinite(value):
-        sys.exit(f"{name} is not a finite number: {value}")
-    print(f"{name} = {value:.{digits}f}")
+bursts.report(results)
 
 # Drop the raw file, which holds every finger's probes
 os.remove(run.path("invariants.raw"))

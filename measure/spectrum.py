@@ -35,48 +35,16 @@ def uniform(time, values, start, stop, points):
 
 def lines(time, values, start, window, frequencies, points=None):
     """Peak amplitudes of the given frequencies over [start, start + window)."""
-    frequencies = numpy.atleast_1d(numpy.asarray(frequencies, dtype=numpy.float64))
-    if frequencies.ndim != 1 or frequencies.size == 0:
-        raise ValueError("give at least one frequency as a flat list")
-    bins = _bins(frequencies, window)
-
-    # Choose the resample length
-    if points is None:
-        points = default_points(window, frequencies.max())
-    points = int(points)
-    for frequency, index in zip(frequencies, bins):
-        if 2 * index >= points:
-            raise ValueError(
-                f"{frequency:.6g} Hz is not below the Nyquist frequency of {points} points over {window:.6g} s"
-            )
-
-    # Transform the resample
-    _, resampled = uniform(time, values, start, start + window, points)
-    transform = numpy.fft.rfft(resampled)
-    return _peak(transform[bins], bins, points)
+    transform, bins, points = _transform_at(time, values, start, window, frequencies, points)
+    return _peak(transform, bins, points)
 
 
 def phasors(time, values, start, window, frequencies, points=None):
     """Complex peak amplitudes of the given frequencies, phase referred to time zero."""
-    frequencies = numpy.atleast_1d(numpy.asarray(frequencies, dtype=numpy.float64))
-    if frequencies.ndim != 1 or frequencies.size == 0:
-        raise ValueError("give at least one frequency as a flat list")
-    bins = _bins(frequencies, window)
+    transform, bins, points = _transform_at(time, values, start, window, frequencies, points)
 
-    # Choose the resample length
-    if points is None:
-        points = default_points(window, frequencies.max())
-    points = int(points)
-    for frequency, index in zip(frequencies, bins):
-        if 2 * index >= points:
-            raise ValueError(
-                f"{frequency:.6g} Hz is not below the Nyquist frequency of {points} points over {window:.6g} s"
-            )
-
-    # Transform the resample and turn each phase back to time zero
+    # Turn each phase back to time zero
     # A cosine of phase p at time zero gives the phasor exp(j p).
-    _, resampled = uniform(time, values, start, start + window, points)
-    transform = numpy.fft.rfft(resampled)[bins]
     magnitudes = _peak(transform, bins, points)
     return magnitudes * numpy.exp(1j * (numpy.angle(transform) - 2 * math.pi * bins / window * start))
 
@@ -115,6 +83,28 @@ def check_record(time, values):
     if numpy.any(numpy.diff(time) < 0):
         raise ValueError("record time does not increase")
     return time, values
+
+
+def _transform_at(time, values, start, window, frequencies, points):
+    """Transform of the resampled window at the bins of the given frequencies, with the bins and length."""
+    frequencies = numpy.atleast_1d(numpy.asarray(frequencies, dtype=numpy.float64))
+    if frequencies.ndim != 1 or frequencies.size == 0:
+        raise ValueError("give at least one frequency as a flat list")
+    bins = _bins(frequencies, window)
+
+    # Choose the resample length
+    if points is None:
+        points = default_points(window, frequencies.max())
+    points = int(points)
+    for frequency, index in zip(frequencies, bins):
+        if 2 * index >= points:
+            raise ValueError(
+                f"{frequency:.6g} Hz is not below the Nyquist frequency of {points} points over {window:.6g} s"
+            )
+
+    # Transform the resample
+    _, resampled = uniform(time, values, start, start + window, points)
+    return numpy.fft.rfft(resampled)[bins], bins, points
 
 
 def _bins(frequencies, window):

@@ -76,3 +76,28 @@ def final_drift(plot, values, final):
     if whole == 0:
         raise SystemExit("the final stretch has a zero mean, so its drift has no scale")
     return float((halves[1] - halves[0]) / abs(whole))
+
+
+def report_settling(plot, signals, ramp_end, final, tolerance):
+    """Report each signal's settling time and the worst final drift, and fail on a drifting record.
+
+    Each time is taken on 20 ns means against the final stretch. The second
+    half of the final stretch against the first, relative to its mean, may
+    drift by a tenth of the band at most.
+    """
+    time = plot["time"]
+    times = {}
+    for name, values in signals.items():
+        times[name] = settling.settling_time(time, values, ramp_end, window=20e-9, tolerance=tolerance, final=final)
+        report(f"settle_{name}_us", 1e6 * times[name], 4)
+
+    # Insist that the final stretch is settled
+    drifts = {name: final_drift(plot, values, final) for name, values in signals.items()}
+    worst = max(drifts, key=lambda name: abs(drifts[name]))
+    report("final_drift_percent", 100 * drifts[worst], 5)
+    if abs(drifts[worst]) > tolerance / 10:
+        raise SystemExit(
+            f"{worst} still drifts by {100 * drifts[worst]:.4f} % over the final {1e9 * final:.0f} ns, "
+            f"more than a tenth of the {100 * tolerance:g} % band"
+        )
+    report("settle_us", 1e6 * max(times.values()), 4)

@@ -150,10 +150,7 @@ results = (
     ("sat_margin_level_dbm", saturation["level"], 2),
     ("latch_residue_mv", 1e3 * max(residue["i"]["residues"]["i"], residue["q"]["residues"]["q"]), 3),
 )
-for name, value, digits in results:
-    if not numpy.isfinite(value):
-        sys.exit(f"{name} is not a finite number: {value}")
-    print(f"{name} = {value:.{digits}f}")
+bursts.report(results)
 
 # Drop the raw file, which holds every device's probes
 os.remove(run.path("invariants.raw"))
