@@ -4,25 +4,29 @@
 * node takes the transconductor current for a quarter of the LO period twice,
 * so it carries half the mixer's DC current, and RL can double at the same
 * VRL. A 25 % commutation gives (4/pi) sin(pi/4) of the fundamental, 3 dB
-* below the mixer's, and the doubled RL gains 6 dB. The injection and its loop
-* gain are therefore cut so that (1 - alpha)(1 - L) rises from 0.57 to about
-* 0.81, which brings the node gain back to the mixer's window.
+* below the mixer's, and the doubled RL gains 6 dB. The injectors still take
+* about 0.38 of the node current, near the mixer's share, so RL drops less and
+* the rising node's injector runs short of VSD and compresses the channel
+* before the quad and the transconductors leave saturation.
 .subckt if_load_iq x y v_inj vdd vss
 
-* Load resistors, 0.73 kohm for VRL 0.25 V at the 0.34 mA they carry, which
-* is half the core current less the injection plus one gate network's current
+* Load resistors, 0.73 kohm for VRL 0.18 V at tt at the 0.25 mA they carry,
+* which is half the core current less the injection plus one gate network's
+* current
 xload_x vdd x vss rppd w=4u l=11u b=0
 xload_y vdd y vss rppd w=4u l=11u b=0
 
-* Injectors, 48 uA each (alpha 0.13 of the node's 0.37 mA) at the mixer's
-* current density, so v_inj serves both loads; a fifth of the mixer's 225 um
-* at gm/ID 14, L 0.5 um
-xinject_x x gate_x vdd vdd sg13_lv_pmos w=45u l=0.5u ng=9 as=9.3p ad=9.3p ps=53.72u pd=53.72u
-xinject_y y gate_y vdd vdd sg13_lv_pmos w=45u l=0.5u ng=9 as=9.3p ad=9.3p ps=53.72u pd=53.72u
+* Injectors, 0.14 mA each at tt (alpha 0.38 of the node's 0.37 mA), near the
+* mixer's current density so that v_inj serves both loads, at L 0.5 um. The
+* width is a compromise. Narrower ones let ss_cold compress past the
+* transconductors' and the quad's headroom, wider ones compress ss_hot so
+* early that its IIP3 nears the -4 dBm limit.
+xinject_x x gate_x vdd vdd sg13_lv_pmos w=125u l=0.5u ng=25 as=24.5p ad=24.5p ps=139.8u pd=139.8u
+xinject_y y gate_y vdd vdd sg13_lv_pmos w=125u l=0.5u ng=25 as=24.5p ad=24.5p ps=139.8u pd=139.8u
 
 * Gate networks, RB 2.7 kohm and RC 15.2 kohm keep k 0.15 at half the mixer's
 * current, so the four networks of two loads draw what the mixer's two do from
-* v_inj. gmp Rnode is about 0.47, so L is about 0.07.
+* v_inj. gmp Rnode is about 1.3, so L is about 0.2.
 xrb_x v_inj gate_x vss rppd w=1u l=10.2u b=0
 xrc_x gate_x y vss rppd w=1u l=59u b=0
 xrb_y v_inj gate_y vss rppd w=1u l=10.2u b=0
