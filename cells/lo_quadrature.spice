@@ -27,10 +27,12 @@ xphase_qn qb i gate_qn v_gate vdd vss phase_gate
 * Set the gate level below v_locm
 * A 25 % pulse of swing S whose mean is held at the feed level rises about
 * 0.7 S above it, against S/2 for the mixer's gate around v_locm. The
-* divider (7.7 kohm over 96 kohm, 8.5 uA from v_locm) sets the feed 65 mV
-* below v_locm at tt, so the conducting gate reaches v_locm + 0.14 V with
-* the 120 um quad, and the gates hand over near v_locm.
-xlevel_top v_locm v_gate vss rppd w=0.5u l=15u b=0
+* divider (6.4 kohm over 96 kohm, 8.6 uA from v_locm) sets the feed 55 mV
+* below v_locm at tt, so the conducting gate reaches about v_locm + 0.15 V
+* with the 120 um quad, and the gates hand over near v_locm. The top is
+* 12.5 um rather than 15 um so that the transconductors and the quad keep
+* about equal margins at ss_cold's compression point.
+xlevel_top v_locm v_gate vss rppd w=0.5u l=12.5u b=0
 xlevel_bottom v_gate vss vss rppd w=0.5u l=188u b=0
 
 * Decouple the level
