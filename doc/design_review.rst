@@ -269,7 +269,9 @@ Review of the sign-off
 
 A later review read the netlists, the layout and the waveforms behind a
 passing sign-off of commit b67491a and measured where the sign-off
-overstated the design. S1 to S7 are its findings.
+overstated the design. S1 to S7 are its findings. That review numbered
+them R1 to R7, and they take S here because R1 to R9 already name the
+findings on the plan.
 
 .. list-table::
    :header-rows: 1

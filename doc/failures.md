@@ -159,3 +159,26 @@ The clean-clone run on commit b278c39 measured every corner. The quadrature inva
 ## Quadrature p1db ended before compression at ss_cold
 
 In the same run the quadrature p1db bench, then one staircase from −30 dBm up to −6 dBm, reached only 0.942 dB of compression at ss_cold, so it printed no figure. The later compression of the 120 µm quad had moved past the staircase's end. The staged staircase of benches/staircase.py, which the mixer's p1db shares and which reaches −3 dBm, replaced it.
+
+## CI over its 30 minute aim
+
+The clean-clone run of .ci/run on commit b278c39 took 80 min 1 s on 8 cores, against an aim of 30 minutes. The CPU time of the benches alone adds up to far more than 30 minutes on 8 cores (doc/ci_time.md), so the aim cannot be met by scheduling.
+
+The first attempt ran the configurations side by side in two lanes of five cores, longest first (commit 066aa71). The lanes then end close together, but the sum of CPU time stays.
+
+The second attempt looked at where ngspice spends its time. On the mixer's gain deck at tt (110 ns), `rusage all` counted 26016 accepted and 6647 rejected time points at about four Newton iterations each, and 84% of the time went to loading the matrix, which is the PSP model's evaluation. A largest step of 10 ps gave 21959 accepted and 9983 rejected points and no speed-up, and 20 ps none either. A reltol of 1e-3 gave none.
+
+The third attempt raised the truncation-error tolerance trtol from its default of 7 to 20. The gain deck then rejected 510 points and ran about 30% faster. `signoff sim signoff/mixer.toml BENCH --corner tt -j 1` on the extracted core of commit f41f32e, with and without it, gave the figures below, and every configuration now runs with trtol 20.
+
+| bench at tt | figure | trtol 7 | trtol 20 | wall, trtol 7 | wall, trtol 20 |
+|---|---|---|---|---|---|
+| mixer gain | gain | 7.574 dB | 7.573 dB | 23.3 s | 15.6 s |
+| mixer invariants | compression | −10.906 dBm | −10.905 dBm | 4 min 55 s | 3 min 43 s |
+| mixer invariants | saturation | 92.9 mV | 93.0 mV | | |
+| mixer invariants | follower sinks | 305.78 mV | 305.72 mV | | |
+| mixer iip3 | IIP3 | −1.299 dBm | −1.295 dBm | 80.0 s | 57.8 s |
+| mixer feedthrough, 20 seeds | LO at the IF | −55.710 dBc | −55.727 dBc | 146.5 s | 104.4 s |
+| mixer model | gain error | 0.2912 dB | 0.2859 dB | 128.8 s | 90.1 s |
+| mixer model | model IIP3 | +1.170 dBm | +1.168 dBm | | |
+
+The single tone's leak in the mixer's iip3 bench rose from −123.4 to −114.5 dBc, 52.9 dB below the IM3 products. The quadrature iip3 bench at ff_cold, its hardest corner for the leak, gave +2.364 dBm with leak margins of 26.8 dB (I) and 37.7 dB (Q), against the bench's 20 dB.
