@@ -10,23 +10,22 @@
 * before the quad and the transconductors leave saturation.
 .subckt if_load_iq x y v_inj vdd vss
 
-* Load resistors, 0.73 kohm for VRL 0.18 V at tt at the 0.25 mA they carry,
+* Load resistors, 0.73 kohm for VRL 0.19 V at tt at the 0.26 mA they carry,
 * which is half the core current less the injection plus one gate network's
 * current
 xload_x vdd x vss rppd w=4u l=11u b=0
 xload_y vdd y vss rppd w=4u l=11u b=0
 
-* Injectors, 0.14 mA each at tt (alpha 0.38 of the node's 0.37 mA), near the
+* Injectors, 0.15 mA each at tt (alpha 0.38 of the node's 0.39 mA), near the
 * mixer's current density so that v_inj serves both loads, at L 0.5 um. The
-* width is a compromise. Narrower ones let ss_cold compress past the
-* transconductors' and the quad's headroom, wider ones compress ss_hot so
-* early that its IIP3 nears the -4 dBm limit.
+* width is a compromise. At 100 um ss_cold compresses past the quad's
+* headroom, and at 150 um the IIP3 at ff_cold falls to the -4 dBm limit.
 xinject_x x gate_x vdd vdd sg13_lv_pmos w=125u l=0.5u ng=25 as=24.5p ad=24.5p ps=139.8u pd=139.8u
 xinject_y y gate_y vdd vdd sg13_lv_pmos w=125u l=0.5u ng=25 as=24.5p ad=24.5p ps=139.8u pd=139.8u
 
 * Gate networks, RB 2.7 kohm and RC 15.2 kohm keep k 0.15 at half the mixer's
 * current, so the four networks of two loads draw what the mixer's two do from
-* v_inj. gmp Rnode is about 1.3, so L is about 0.2.
+* v_inj. The loop gain is 0.27 at tt with the channel's own quad switched.
 xrb_x v_inj gate_x vss rppd w=1u l=10.2u b=0
 xrc_x gate_x y vss rppd w=1u l=59u b=0
 xrb_y v_inj gate_y vss rppd w=1u l=10.2u b=0
