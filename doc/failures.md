@@ -156,6 +156,21 @@ The quadrature version shares quad.spice, bias.spice and if_buffer.spice with th
 
 The clean-clone run on commit b278c39 measured every corner. The quadrature invariants bench found compression at −7.72 dBm (tt), −5.81 dBm (ss_cold) and −8.81 dBm (ss_hot). The least saturation margin was +12.3 mV at tt, −72.1 mV at ss_cold, −1.84 mV at ss_hot and −16.8 mV at ff_cold (compression −7.28 dBm), and at ss_cold the follower sinks fell to −23.1 mV. The quadrature version compresses later than the mixer, so its stages reach larger swings before 1 dB of compression, and the sinks' margin that holds the mixer up to −8.3 dBm at ss_cold does not reach −5.8 dBm.
 
+The first two attempts were measured together. The first widened the injectors of if_load_iq from 45 to 125 µm (commit e59ecdb). In a copy of the tt gain deck each injector then carries 0.15 mA, 0.38 of its node's 0.39 mA, near the mixer's 0.41, RL drops 0.19 V and the IF nodes sit at 1.012 V. The second shortened the top of the v_gate divider in lo_quadrature from 15 to 12.5 µm (commit 5103cfd). In the same copy, run with each top, v_gate rose from 0.825 to 0.833 V and the transconductor drains by 7 mV. `signoff sim signoff/quadrature.toml invariants --corner CORNER -j 1` on commit 5e9fab6, which holds both, gave the figures below. Both rows are met at every corner, with no latch residue.
+
+| corner | compression | transconductors | conducting quad device | follower sinks |
+|---|---|---|---|---|
+| tt | −11.91 dBm | 100.5 mV | 190.7 mV | 304.5 mV |
+| ss_cold | −7.61 dBm | 15.0 mV | 17.0 mV | 62.0 mV |
+| ss_hot | −12.39 dBm | 113.4 mV | 134.3 mV | 229.6 mV |
+| ff_cold | −12.05 dBm | 88.6 mV | 283.1 mV | 402.9 mV |
+
+Compression came 1.8 dB earlier at ss_cold and 3.6 to 4.8 dB earlier at the other corners. At tt, ss_hot and ff_cold the channel is already 0.69 to 0.75 dB compressed at −14 dBm, against 0.14 dB at ss_cold.
+
+Two scratch runs at ss_cold tested each change on its own. Each was a copy of the bench's deck that started the staircase at −9 dBm instead of −14 dBm, measured by a script that repeats the bench's steps on the raw file, and neither is kept in the project. With 100 µm injectors and the 12.5 µm top, compression moved out to −6.89 dBm, and there the conducting quad device fell to −19.8 mV and the transconductors to −2.8 mV. With 125 µm injectors and the 15 µm top, compression stayed at −7.60 dBm, and the transconductors kept 6.4 mV and the quad 26.9 mV, so the 12.5 µm top moves about 9 mV of margin from the quad to the transconductors. In both runs the I channel's rising node stayed between 1.104 and 1.117 V with vdd at 1.14 V from −9 dBm upwards, while its falling node went on down to 0.44 V, which fits the injector on the rising node running out of VSD.
+
+The earlier compression costs linearity. On commit 5e9fab6 the iip3 bench (`signoff sim signoff/quadrature.toml iip3 --corner CORNER -j 1`) gave −2.589 dBm at tt, −2.975 dBm at ss_hot and −3.018 dBm at ff_cold, against +2.364 dBm at ff_cold with the 45 µm injectors on commit f41f32e. A third attempt widened the injectors to 150 µm for one run of the same bench at each of the two corners, with the cell edited for the runs and restored after them. The IIP3 then fell to −3.966 dBm at ff_cold and −3.612 dBm at ss_hot, so 150 µm leaves the −4 dBm row no margin, and 125 µm was kept. On commit 5e9fab6 the gain bench gave 9.379 dB in both channels at tt and 8.719 dB (Q) at ss_hot, with 11.21 mW at tt, the p1db bench −12.438 dBm at ss_hot, and the loopgain bench 0.274 at tt and 0.282 at most (ss_hot), each with `signoff sim signoff/quadrature.toml BENCH --corner CORNER -j 1`.
+
 ## Quadrature p1db ended before compression at ss_cold
 
 In the same run the quadrature p1db bench, then one staircase from −30 dBm up to −6 dBm, reached only 0.942 dB of compression at ss_cold, so it printed no figure. The later compression of the 120 µm quad had moved past the staircase's end. The staged staircase of benches/staircase.py, which the mixer's p1db shares and which reaches −3 dBm, replaced it.

@@ -31,14 +31,14 @@ The quadrature version, mixer_iq, gives an I and a Q output from one RF input. O
 | lo_limiter | cells/lo_limiter.spice | three inverters, 4/8, 4/8 and 8/16 µm, the first self-biased through 20 kΩ as in lo_buffer |
 | phase_gate | cells/phase_gate.spice | a NAND of 16 µm devices, a 16/24 µm driver, a 118 fF series and 177 fF shunt cap_cmim divider onto the quad gate, and a 10 kΩ feed from v_gate |
 | lo_quadrature | cells/lo_quadrature.spice | the polyphase network, four limiters, four phase gates and the v_gate divider from v_locm |
-| if_load_iq | cells/if_load_iq.spice | 0.73 kΩ rppd loads, 45/0.5 µm PMOS injectors, RB 2.7 kΩ and RC 15.2 kΩ gate networks (k = 0.15), the mixer's limiters, 0.87 pF cap_cmim from each node to vss |
+| if_load_iq | cells/if_load_iq.spice | 0.73 kΩ rppd loads, 125/0.5 µm PMOS injectors, RB 2.7 kΩ and RC 15.2 kΩ gate networks (k = 0.15), the mixer's limiters, 0.87 pF cap_cmim from each node to vss |
 | mixer_iq | cells/mixer_iq.spice | the top level, with estimated wire loads on the transconductor drains and the quad gates |
 
 A single RC-CR stage keeps I and Q exactly 90° apart but matches their amplitudes only at its centre frequency, and the limiters turn an amplitude error into a skew between the I and Q edges. The second, four-phase stage rejects that error's opposite sequence, so an rppd or cap_cmim corner costs a few tenths of a dB of I/Q gain error instead of 1.5 dB. Each phase gate makes the AND of two limited phases 90° apart. i·q drives the I quad's gate_p, ib·qb its gate_n, q·ib the Q quad's gate_p and qb·i its gate_n. Every pulse starts on the NAND input next to the output and ends on the other one, so all four gates switch through the same path. The driver's PMOS is narrower than 2:1, which sets how much adjacent phases overlap.
 
-Each IF node takes the transconductor current for a quarter period twice, so it carries half the mixer's DC current, and RL could double at the mixer's VRL. The 25 % commutation gives (4/π)·sin(π/4) of the fundamental, 3 dB below the mixer's, and the doubled RL gains 6 dB. The node gain is brought back into the mixer's window by raising (1 − α)(1 − L) from about 0.57 to about 0.8. The injectors are a fifth of the mixer's at its current density, designed for 48 µA each (α about 0.13), and the gate networks keep k = 0.15 at twice the mixer's resistance, so the four networks draw from v_inj what the mixer's two draw. RL is 0.73 kΩ for the mixer's VRL of about 0.25 V. Each node also carries a common-mode current pulse at 4.8 GHz, which a capacitor across x and y would not filter, so each node has 0.87 pF to vss.
+Each IF node takes the transconductor current for a quarter period twice, so it carries half the mixer's DC current, and RL could double at the mixer's VRL. The 25 % commutation gives (4/π)·sin(π/4) of the fundamental, 3 dB below the mixer's, and the doubled RL gains 6 dB. The injectors carry 0.15 mA each at tt, 0.38 of the node current and close to the mixer's share, and the gate networks keep k = 0.15 at twice the mixer's resistance, so the four networks draw from v_inj what the mixer's two draw. RL is 0.73 kΩ and drops 0.19 V at tt, in a copy of the gain deck on commit 5e9fab6. As in the mixer, the injector on the rising node runs short of VSD at large signals and compresses the channel before the quad and the transconductors leave saturation. The injectors' width is a compromise between the corners. At 100 µm ss_cold compresses beyond the quad's headroom, and at 150 µm the IIP3 at ff_cold falls to its limit (doc/failures.md). Each node also carries a common-mode current pulse at 4.8 GHz, which a capacitor across x and y would not filter, so each node has 0.87 pF to vss.
 
-The quad gate level is set from the conducting high level. A 25 % pulse whose mean is held at the feed level rises about 0.7 of its swing above it, against half the swing for the mixer's gate around v_locm. v_gate is therefore a divider of v_locm (7.7 kΩ over 96 kΩ) that sits 65 mV below v_locm at tt, and the conducting gate reaches v_locm plus about half the swing, as in the mixer. At tt the gates swing from 0.725 to 1.080 V with v_locm at 0.888 V.
+The quad gate level is set from the conducting high level. A 25 % pulse whose mean is held at the feed level rises about 0.7 of its swing above it, against half the swing for the mixer's gate around v_locm. v_gate is therefore a divider of v_locm (6.4 kΩ over 96 kΩ) that sits 55 mV below v_locm at tt, and the conducting gate reaches v_locm plus about half the swing, as in the mixer. In `signoff sim signoff/quadrature.toml gain --corner tt -j 1` on commit 5e9fab6 the gates swing from 0.754 to 1.040 V with v_locm at 0.888 V.
 
 ### Results
 
@@ -106,4 +106,13 @@ The loopgain bench flattens mixer_iq with measure/netlist.py, breaks each inject
 
 The invariants bench saves VDSAT and the current of each transconductor and each of the eight switches, and VDSAT of the four follower sinks. At each instant it takes, of the four switches on a transconductor drain, the one with the largest current as the conducting device. It runs the mixer's burst staircase (benches/bursts.py) and stops on the channel that compresses first.
 
-With the 120 µm quad and the stronger v_inj of the mixer, `signoff sim signoff/quadrature.toml invariants --corner ss_hot --schematic` gave compression at −8.81 dBm, a saturation margin of −1.83 mV there, set by the conducting quad device, with the transconductors at 47.4 mV, the sinks at 97.7 mV and no latch residue. The same run at ss_cold was stopped by a SIGTERM of unknown origin after 20.8 minutes and nine bursts, when the worse channel was only 0.64 dB compressed at −7 dBm. Each quadrature IF load injects 0.13 of its current, so its compression lies well beyond the mixer's, and the saturation row stands in signoff/pending. The gain bench at the four corners gave 8.32 dB (ss_hot, Q) to 9.02 dB (ff_cold, I), and 11.16 mW at tt.
+With the 125 µm injectors, `signoff sim signoff/quadrature.toml invariants --corner CORNER -j 1` on commit 5e9fab6 gave the figures below and no latch residue at any corner. Each corner compresses while the quad, the transconductors and the follower sinks are still saturated.
+
+| corner | compression | saturation | set by | follower sinks |
+|---|---|---|---|---|
+| tt | −11.91 dBm | 100.5 mV | transconductors | 304.5 mV |
+| ss_cold | −7.61 dBm | 15.0 mV | transconductors, with the quad at 17.0 mV | 62.0 mV |
+| ss_hot | −12.39 dBm | 113.4 mV | transconductors | 229.6 mV |
+| ff_cold | −12.05 dBm | 88.6 mV | transconductors | 402.9 mV |
+
+The earlier compression costs linearity. On the same commit the iip3 bench gave −2.59 dBm at tt, −2.98 dBm at ss_hot and −3.02 dBm at ff_cold, the gain bench 9.38 dB in both channels at tt and 8.72 dB (Q) at ss_hot with 11.21 mW at tt, and the p1db bench −12.44 dBm at ss_hot, each as `signoff sim signoff/quadrature.toml BENCH --corner CORNER -j 1`.
