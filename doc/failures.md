@@ -169,7 +169,7 @@ Compression came 1.8 dB earlier at ss_cold and 3.6 to 4.8 dB earlier at the othe
 
 Two scratch runs at ss_cold tested each change on its own. Each was a copy of the bench's deck that started the staircase at −9 dBm instead of −14 dBm, measured by a script that repeats the bench's steps on the raw file, and neither is kept in the project. With 100 µm injectors and the 12.5 µm top, compression moved out to −6.89 dBm, and there the conducting quad device fell to −19.8 mV and the transconductors to −2.8 mV. With 125 µm injectors and the 15 µm top, compression stayed at −7.60 dBm, and the transconductors kept 6.4 mV and the quad 26.9 mV, so the 12.5 µm top moves about 9 mV of margin from the quad to the transconductors. In both runs the I channel's rising node stayed between 1.104 and 1.117 V with vdd at 1.14 V from −9 dBm upwards, while its falling node went on down to 0.44 V, which fits the injector on the rising node running out of VSD.
 
-The earlier compression costs linearity. On commit 5e9fab6 the iip3 bench (`signoff sim signoff/quadrature.toml iip3 --corner CORNER -j 1`) gave −2.589 dBm at tt, −2.975 dBm at ss_hot and −3.018 dBm at ff_cold, against +2.364 dBm at ff_cold with the 45 µm injectors on commit f41f32e. A third attempt widened the injectors to 150 µm for one run of the same bench at each of the two corners, with the cell edited for the runs and restored after them. The IIP3 then fell to −3.966 dBm at ff_cold and −3.612 dBm at ss_hot, so 150 µm leaves the −4 dBm row no margin, and 125 µm was kept. On commit 5e9fab6 the gain bench gave 9.379 dB in both channels at tt and 8.719 dB (Q) at ss_hot, with 11.21 mW at tt, the p1db bench −12.438 dBm at ss_hot, and the loopgain bench 0.274 at tt and 0.282 at most (ss_hot), each with `signoff sim signoff/quadrature.toml BENCH --corner CORNER -j 1`.
+The earlier compression costs linearity. On commit 5e9fab6 the iip3 bench (`signoff sim signoff/quadrature.toml iip3 --corner CORNER -j 1`) gave −2.589 dBm at tt, −2.975 dBm at ss_hot and −3.018 dBm at ff_cold, against +2.364 dBm at ff_cold with the 45 µm injectors on commit f41f32e. A third attempt widened the injectors to 150 µm for one run of the same bench at each of the two corners, with the cell edited for the runs and restored after them. The IIP3 then fell to −3.966 dBm at ff_cold and −3.612 dBm at ss_hot, so 150 µm leaves the −4 dBm row no margin, and 125 µm was kept. The quadrature's other rows stay met at the four corners, with the figures in doc/quadrature.md. The loop gain rose to 0.282 at most (ss_hot), against 0.101 in the run on commit 3f43f6e.
 
 ## Quadrature p1db ended before compression at ss_cold
 

@@ -115,4 +115,11 @@ With the 125 µm injectors, `signoff sim signoff/quadrature.toml invariants --co
 | ss_hot | −12.39 dBm | 113.4 mV | transconductors | 229.6 mV |
 | ff_cold | −12.05 dBm | 88.6 mV | transconductors | 402.9 mV |
 
-The earlier compression costs linearity. On the same commit the iip3 bench gave −2.59 dBm at tt, −2.98 dBm at ss_hot and −3.02 dBm at ff_cold, the gain bench 9.38 dB in both channels at tt and 8.72 dB (Q) at ss_hot with 11.21 mW at tt, and the p1db bench −12.44 dBm at ss_hot, each as `signoff sim signoff/quadrature.toml BENCH --corner CORNER -j 1`.
+The earlier compression costs linearity, and the IIP3 row keeps about 1 dB at ff_cold. `signoff sim signoff/quadrature.toml BENCH --corner CORNER -j 1` on the same circuit, which the later commits leave unchanged, gave the figures below for the other rows. The power row, bounded at tt only, read 11.21 mW there. The feedthrough bench gave −57.955 dBc at the worst of its 20 seeds at tt, and the startup bench 0.08 µs at tt. The largest I/Q errors were 0.252 dB and 0.334°, both at ss_cold.
+
+| row | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| gain, worse channel | 9.379 dB | 9.150 dB | 8.719 dB | 9.479 dB |
+| iip3 | −2.589 dBm | +2.633 dBm | −2.975 dBm | −3.018 dBm |
+| p1db | −12.017 dBm | −7.647 dBm | −12.438 dBm | −12.137 dBm |
+| loop_gain | 0.274 | 0.216 | 0.282 | 0.275 |
