@@ -9,7 +9,7 @@
 
 * The divider assumes 260 fF of quad gate per node, two sg13_lv_nmos
 * 120u/0.13u with the gate at 0.9 V, from a 2.4 GHz small-signal run (214 fF
-* at 0.7 V, 309 fF at 1.1 V). The two cap_cmim parts carry 66 % of the node
+* at 0.7 V, 309 fF at 1.1 V). The two cap_cmim parts carry 59 % of the node
 * capacitance.
 
 * Edge, swing and duty figures below come from tests/cases/lo_buffer_bench.sp
@@ -51,12 +51,13 @@ xp3_p third_p second_p vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16 as=6.68p ad=6.08
 xw3_p third_p vss cparasitic c=5f
 
 * Divide onto gate_n
-* 118 fF series and about 386 fF shunt give 0.1 V peak with 260 fF of quad
-* gate. The small swing keeps the conducting quad device's gate low, so it
-* stays saturated up to compression, and the 120 um quad still commutates
-* fully at its 0.07 V overdrive.
+* 118 fF series and about 254 fF shunt give 0.12 V peak at tt with 260 fF of
+* quad gate. With bcs capacitors every cap_cmim shrinks and the quad gate does
+* not, so the swing falls to about 0.10 V, which the 120 um quad still needs
+* when hot. A larger swing moves compression out at the cold corners, where the
+* quad and the transconductors then leave saturation first.
 xcs_p third_p gate_n cap_cmim w=8.8u l=8.8u
-xcsh_p gate_n vss cap_cmim w=16u l=16u
+xcsh_p gate_n vss cap_cmim w=13u l=13u
 xwg_p gate_n vss cparasitic c=5f
 
 * Set the gate_n level to v_locm
@@ -87,7 +88,7 @@ xw3_n third_n vss cparasitic c=5f
 
 * Divide onto gate_p
 xcs_n third_n gate_p cap_cmim w=8.8u l=8.8u
-xcsh_n gate_p vss cap_cmim w=16u l=16u
+xcsh_n gate_p vss cap_cmim w=13u l=13u
 xwg_n gate_p vss cparasitic c=5f
 
 * Set the gate_p level to v_locm
