@@ -49,7 +49,7 @@ The crossings configuration failed on its gain and saturation rows, which the ea
 | injection_advantage (stretch): gain over a resistive load, schematic | ≥ 6 dB | 3.88 dB, unmet | (tt only) | |
 | noise_figure (stretch): DSB NF at 20 MHz, a .noise estimate | ≤ 15 dB | 13.7 dB | (tt only) | |
 
-The gain row has 0.78 dB of margin at ss_hot. The 120 µm quad with its 0.1 V gate swing and the kit's gate-to-contact estimate in the extracted core each took part of the gain that the earlier circuit had, and no run has separated the two.
+The gain row has 0.78 dB of margin at ss_hot. The 120 µm quad with its 0.1 V gate swing and the kit's gate-to-contact estimate in the extracted core each took part of the gain that the earlier circuit had, and no run has separated the two. The larger LO swing of the crossings section below raised the gain to 8.45 dB at tt and 7.84 dB at ss_hot (`signoff sim signoff/mixer.toml gain --corner CORNER -j 1`), and doc/failures.md gives that design's other mixer figures.
 
 The invariants bench runs one transient of 100 ns bursts at 2.42 GHz, a −30 dBm reference and then 1 dB steps from −14 dBm, until one step is past 1 dB of compression, and ends with one burst at the interpolated point. It measures the gain of each burst against the reference, so it finds the corner's own compression point, within 0.02 dB of the p1db bench. The saturation row takes the least margin of the transconductors and the conducting quad device over every burst. The least margin falls at the compression point at every corner.
 
@@ -86,7 +86,14 @@ Twenty fixed seeds ran on the extracted core at the corners where matching costs
 | saturation_crossings | ≥ 0 mV | 44.9 mV | −1.12 mV, unmet | 69.9 mV | 146.4 mV |
 | iip3_crossings | ≥ −4 dBm | −0.96 dBm | +0.64 dBm | −2.33 dBm | −1.88 dBm |
 
-The gain at the crossings with bcs resistors and at ff_hot_low fell by 2 to 3 dB against the earlier circuit, far more than at the locked corners. No run has yet separated whether the stronger injection, the smaller LO swing or the wider quad causes it.
+The gain at the crossings with bcs resistors and at ff_hot_low fell by 2 to 3 dB against the earlier circuit, far more than at the locked corners. The bcs capacitor corner shrinks every cap_cmim of the LO divider while the quad's gate capacitance stays, so the swing at the quad gates fell to 0.086 V peak at ff_hot_low, too little for the 120 µm quad when hot. The v_locm level also sat lowest at ss_cold_bcs, which left the transconductors short there. Since that run, the divider's shunt capacitor shrank from 16 µm to 13 µm, the v_locm level carries the Widlar current less a plain copy of ibias, and half of the injection sink's current is a plain copy of ibias (doc/failures.md). `signoff sim signoff/crossings.toml BENCH --corner CORNER -j 1` on that design gave the figures below, and no whole run of the configuration has been made on it.
+
+| row | limit | ss_hot_bcs | ss_cold_bcs | ff_hot_low | ff_cold_wcs |
+|---|---|---|---|---|---|
+| gain_crossings | ≥ 6 dB | 6.31 dB | 7.15 dB | 6.36 dB | 9.66 dB |
+| saturation_crossings | ≥ 0 mV | 45.3 mV | 14.7 mV | 51.8 mV | 161.9 mV |
+
+The saturation figures at ss_hot_bcs and ff_cold_wcs come from benches/invariants.py run outside signoff on the same netlist, with its usual first burst at −14 dBm. ff_cold_wcs compresses at −13.54 dBm, within 0.5 dB of that first burst. The iip3 bench was not run at the crossings on this design.
 
 ff_hot_low is ff at 85 °C and 1.14 V with bcs resistors, and ff_cold_wcs is ff at −20 °C and 1.26 V with wcs resistors. doc/crossings.md holds every bench at the four crossings from `make crossings`, on an earlier circuit.
 
@@ -173,13 +180,13 @@ Each device is sized from the gm/ID tables in sizing/tables/, which sizing/gmid.
 | VRL | 0.24 V | 0.217 V |
 | loop gain L, quad at the crossing | 0.15 | 0.165 |
 | node gain Gnode | 2.6 to 2.8 | 3.15 |
-| LO peak at the quad gates | 0.20 V | 0.103 V |
+| LO peak at the quad gates | 0.20 V | 0.116 V (extracted core, gain bench) |
 | supply power | 6.0 mW | 5.82 mW |
 | DSB noise figure estimate | 13 dB | 13.5 dB |
 
 Gnode is above the plan's aim because the crossings at 85 °C with bcs resistors set the floor of the gain window (C1 in doc/design_review.rst). At the locked corners it spans 2.94 (ss_hot) to 3.21 (ss_cold), and VRL spans 0.200 V (ff_cold) to 0.235 V (ss_cold), within the plan's ±40 mV, so v_inj needs no servo.
 
-The bias references are built for matching. The transconductor reference is eight fingers of the transconductor's own 1 µm finger, the v_inj sink a long-channel mirror of the Widlar current, and the v_locm and vb_sf replicas are twice their first size. The v_locm level is an rppd that carries equal shares of a plain copy of ibias and of the Widlar current. The first share alone makes v_locm follow the resistor corner, and the second alone makes it rise from cold to hot, so the blend leaves the transconductors and the quad the most margin. The LO peak at the quad gates is 0.10 V rather than the plan's 0.20 V. The 120 µm quad switches fully at that swing, since its overdrive at full current is 0.07 V, and the low gate level keeps the conducting device saturated up to compression. The injectors carry 0.41 of the core current at tt rather than the plan's quarter, which lowers VRL and lifts the IF nodes. doc/failures.md records each step.
+The bias references are built for matching. The transconductor reference is eight fingers of the transconductor's own 1 µm finger, the v_inj sink a long-channel mirror of equal shares of a plain copy of ibias and of the Widlar current, and the v_locm and vb_sf replicas are twice their first size. The v_locm level is an rppd that carries the Widlar current less a plain copy of ibias, so v_locm stays within 8 mV between wcs and bcs resistors at the cold slow corner. The LO peak at the quad gates is 0.12 V at tt rather than the plan's 0.20 V. The 120 µm quad switches at that swing, since its overdrive at full current is 0.07 V, and the low gate level keeps the conducting device saturated up to compression. The injectors carry 0.41 of the core current at tt rather than the plan's quarter, which lowers VRL and lifts the IF nodes. doc/failures.md records each step.
 
 ## Layout
 
@@ -439,7 +446,7 @@ signoff/pending lists the blocks not drawn yet, the quadrature version's saturat
 
 - The clean-clone run failed on signoff/crossings.toml and signoff/quadrature.toml. Their unmet rows now stand in signoff/pending, and the quadrature p1db bench now reaches −3 dBm, but no whole run of CI has been made since.
 - CI took 80 min 1 s on a clean clone, against an aim of 30 min. The stepped invariants benches dominate, and doc/ci_time.md gives the CPU time of every bench.
-- The mixer's gain has 0.78 dB of margin at ss_hot, and the crossings with bcs resistors lost 2 to 3 dB of gain on the 120 µm quad.
+- The crossings' gain and saturation rows are met in single-bench runs of the design with the 13 µm divider shunt, but with about 0.3 dB of gain margin at the hot crossings and 11.2 mV of saturation margin at the mixer's ss_cold, and no whole run of CI has been made on it. ff_cold_wcs compresses at −13.54 dBm.
 - The IF path's 1/f corner is 240 kHz at tt, against an aim of 100 kHz for FMCW beat tones. The injectors set it, and a corner of 100 kHz needs about four times their gate area in the drawn core (doc/failures.md).
 - The stronger injection moved the mixer's worst IIP3 from +0.76 dBm on the earlier circuit to −1.79 dBm and its worst P1dB from −10.12 dBm to −11.09 dBm.
 - The SFDR records run on the model fitted at tt alone, and the transistor curves exist at tt alone, both on the earlier circuit.

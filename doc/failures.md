@@ -182,3 +182,69 @@ The third attempt raised the truncation-error tolerance trtol from its default o
 | mixer model | model IIP3 | +1.170 dBm | +1.168 dBm | | |
 
 The single tone's leak in the mixer's iip3 bench rose from −123.4 to −114.5 dBc, 52.9 dB below the IM3 products. The quadrature iip3 bench at ff_cold, its hardest corner for the leak, gave +2.364 dBm with leak margins of 26.8 dB (I) and 37.7 dB (Q), against the bench's 20 dB.
+
+## Gain below 6 dB at the crossings
+
+On the extracted core of commit 9eb2479, `signoff sim signoff/crossings.toml gain --corner CORNER -j 1` gave 4.781 dB at ff_hot_low and 5.092 dB at ss_hot_bcs. The LO at the quad gates stood at 0.086 V and 0.089 V peak there, against 0.097 V at tt and at ss_hot. The bcs capacitor corner scales every cap_cmim by 0.9 while the quad's gate capacitance stays, so the lo_buffer divider passes less of the inverter's swing, and the 120 µm quad at its 0.07 V overdrive no longer commutates fully at that swing when hot. At ss_cold_bcs the invariants bench found compression at −7.98 dBm with the transconductors at −1.10 mV and the quad at 141.5 mV. The v_locm level carried half a plain copy of ibias, which drops with bcs resistors, and half the Widlar current, which drops when cold, so v_locm sat lowest there.
+
+The gain attempts below ran on copies of the gain deck that `signoff sim` wrote, with cells.spice edited and ngspice run on the copy, and the figures come from benches/post/gain.py. The saturation figures of the scratch rows come from benches/invariants.py run on an edited copy of the netlist with its first burst at −10 dBm, which leaves out bursts far below compression. The other rows come from `signoff sim` on the committed cells.
+
+| attempt | ff_hot_low | ss_hot_bcs | LO peak at ss_hot_bcs |
+|---|---|---|---|
+| as found | 4.781 dB | 5.092 dB | 0.089 V |
+| 13 µm shunt, scratch | 6.037 dB | 6.238 dB | 0.106 V |
+| v_locm blend of 10 µm plain and 30 µm tracking on a 35 µm level, injection sink half plain, scratch | 4.996 dB | 5.090 dB | 0.089 V |
+| both | 6.317 dB | 6.281 dB | 0.106 V |
+| both, with a 12 µm shunt, scratch | 6.668 dB | 6.581 dB | 0.112 V |
+| both, with an 11 µm v_inj replica, scratch | 6.161 dB | 6.285 dB | 0.106 V |
+
+The swing sets the gain at these crossings, and the stronger injection gave nothing. But the swing also sets compression at the cold corners. With the 13 µm shunt, ss_cold_bcs compressed at −6.97 dBm, 1 dB later, with the transconductors at −2.10 mV and the quad at 48.7 mV. With the 12 µm shunt it compressed at −6.60 dBm with the transconductors at −9.49 mV, and the mixer's ss_cold at −7.44 dBm with the quad at −20.37 mV (`signoff sim signoff/mixer.toml invariants --corner ss_cold -j 1`). The 12 µm shunt was dropped.
+
+With the 13 µm shunt, a 37 µm level raised v_locm at ss_cold_bcs by 15 mV. The scratch run then found compression at −7.01 dBm, so compression did not follow v_locm, with the transconductors at 11.0 mV and the quad at 33.9 mV. At the mixer's ss_cold the 35 µm level left the quad 3.7 mV at −7.73 dBm and the transconductors 41.4 mV. So the cold slow corner wants about the same v_locm with wcs and with bcs resistors, while the blend put the wcs side 21 mV above the bcs side (operating points of the bias cell alone).
+
+Commit 731514b fed the v_locm replica with 100 µA of the Widlar current and drew a plain 25 µA copy of ibias off the level, whose rppd is 52 µm long. The level then falls as the rppd rises, and v_locm stood at 0.967 V at ss_cold and 0.974 V at ss_cold_bcs. The injection sink kept its half plain share. Without it (scratch, ss_cold) the mixer compressed at −6.89 dBm with the quad at −29.4 mV, since the Widlar current and with it the injection fall at cold. On that commit `signoff sim` gave the figures below.
+
+| run | figure |
+|---|---|
+| crossings gain, ff_hot_low | 6.357 dB |
+| crossings gain, ss_hot_bcs | 6.305 dB |
+| crossings gain, ss_cold_bcs | 7.149 dB |
+| crossings gain, ff_cold_wcs | 9.664 dB |
+| crossings invariants, ss_cold_bcs | 14.72 mV (transconductors) at −7.03 dBm, quad 29.05 mV |
+| mixer invariants, ss_cold | 11.21 mV (quad) at −7.71 dBm, transconductors 33.86 mV |
+| mixer invariants, tt | 99.25 mV (quad) at −10.91 dBm |
+| mixer invariants, ss_hot | 38.08 mV (quad) at −11.10 dBm |
+| mixer gain, tt and ss_hot | 8.448 dB and 7.841 dB |
+| mixer iip3, tt and ss_hot | −1.098 dBm and −1.494 dBm |
+| mixer feedthrough, tt, 20 seeds | −59.3 dBc at the worst seed |
+| quadrature gain, tt | 8.956 dB (I) and 8.954 dB (Q), 11.20 mW |
+| crossings invariants, ss_hot_bcs, scratch from −14 dBm | 45.31 mV (quad) at −9.71 dBm |
+| crossings invariants, ff_cold_wcs, scratch from −14 dBm | 161.94 mV at −13.54 dBm |
+| crossings invariants, ff_hot_low | 51.80 mV (quad) at −11.68 dBm |
+| mixer invariants, ff_cold | 119.76 mV (transconductors) at −11.22 dBm |
+
+That left the hot crossings only about 0.3 dB of gain margin. Since a plain injection sink had moved compression earlier at the cold corners, the whole 50 µA of the sink became a plain copy of ibias, and the shunt went back to 12 µm. `signoff sim` on that design gave the figures below.
+
+| run | figure |
+|---|---|
+| crossings gain, ff_hot_low | 6.867 dB |
+| crossings gain, ss_hot_bcs | 6.592 dB |
+| crossings gain, ss_cold_bcs | 7.308 dB |
+| crossings gain, ff_cold_wcs | 9.424 dB |
+| crossings invariants, ss_cold_bcs | 10.42 mV (quad) at −6.79 dBm, transconductors 10.96 mV |
+| crossings invariants, ss_hot_bcs | 14.84 mV (quad) at −9.26 dBm |
+| crossings invariants, ff_hot_low | 32.55 mV (quad) at −11.69 dBm |
+| crossings invariants, ff_cold_wcs | no figure, 1.08 dB compressed at the first burst of −14 dBm |
+| mixer invariants, ss_cold | 34.04 mV (quad) at −8.39 dBm, transconductors 47.10 mV |
+| mixer invariants, tt | 93.49 mV (quad) at −11.03 dBm |
+| mixer invariants, ss_hot | 24.48 mV (quad) at −11.00 dBm |
+| mixer invariants, ff_cold | 126.78 mV (transconductors) at −11.60 dBm |
+| mixer gain, tt and ss_hot | 8.619 dB and 8.093 dB |
+| mixer iip3, tt and ss_hot | −1.274 dBm and −1.305 dBm |
+| mixer feedthrough, tt, 20 seeds | −54.9 dBc at the worst seed |
+| quadrature gain, tt | 8.961 dB (I) and 8.960 dB (Q), 11.20 mW |
+| crossings iip3, ff_hot_low and ss_hot_bcs | −2.696 dBm and +0.293 dBm |
+
+At ff_cold_wcs the invariants bench stopped after its first burst, since the mixer was already compressed by more than 1 dB at −14 dBm, so the saturation row had no figure there. The likeliest cause is the injection, which the plain sink holds up at cold, with fast PMOS injectors and the larger wcs load resistors, but no run separated it. This design was dropped, and the kept design is that of commit 731514b.
+
+On the kept design both crossing rows are met in the runs above, with about 0.3 dB of gain margin at the hot crossings and 11.2 mV of saturation margin at the mixer's ss_cold. ff_cold_wcs compresses at −13.54 dBm, within 0.5 dB of the bench's first burst. The planted fault locm_replica_on_vss, applied to a copy of the kept design, gave 3.694 dB at tt with v_locm at 0.504 V (`signoff sim signoff/mixer.toml gain --corner tt -j 1` on the copy), so the gain row still catches it, and the model_cg row was not run on it. The quad now sets the least margin at most corners, since v_locm rose at hot by up to 0.10 V against the design as found (0.958 V against 0.855 V at ff_hot_low). The quadrature version shares this bias cell, and only its gain at tt was run on it.
