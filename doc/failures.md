@@ -222,6 +222,7 @@ Commit 731514b fed the v_locm replica with 100 µA of the Widlar current and dre
 | crossings invariants, ff_cold_wcs, scratch from −14 dBm | 161.94 mV at −13.54 dBm |
 | crossings invariants, ff_hot_low | 51.80 mV (quad) at −11.68 dBm |
 | mixer invariants, ff_cold | 119.76 mV (transconductors) at −11.22 dBm |
+| crossings iip3, ff_hot_low and ss_hot_bcs | −2.849 dBm and −0.352 dBm |
 
 That left the hot crossings only about 0.3 dB of gain margin. Since a plain injection sink had moved compression earlier at the cold corners, the whole 50 µA of the sink became a plain copy of ibias, and the shunt went back to 12 µm. `signoff sim` on that design gave the figures below.
 
