@@ -5,7 +5,7 @@
 
 * Switches, 120 um for VOV 0.07 V at the 0.75 mA of full current (VDSAT
 * 0.15 V), minimum L for 2.4 GHz switching. The low overdrive lets the LO
-* buffer swing the gates by 0.1 V peak only, which keeps the conducting
+* buffer swing the gates by about 0.12 V peak only, which keeps the conducting
 * device's gate low and the device saturated up to compression.
 xsw_px x gate_p d_p vss sg13_lv_nmos w=120u l=0.13u ng=60 as=23.4p ad=22.8p ps=147.4u pd=142.8u
 xsw_py y gate_n d_p vss sg13_lv_nmos w=120u l=0.13u ng=60 as=23.4p ad=22.8p ps=147.4u pd=142.8u
