@@ -2,6 +2,8 @@
 
 Each entry is a failure met while the first circuit was brought up, with its cause and its fix. Figures come from `signoff sim signoff/mixer.toml BENCH --corner CORNER` on the schematic unless an entry says otherwise, and the quadrature entries from `signoff sim signoff/quadrature.toml BENCH --corner CORNER`.
 
+Commits 4e31598 to 005ecde hold a longer series of commits that was rewritten into five. The commits b278c39, fa7bfba, 6d13d85, 7413b29, ae4a8b0, 1e50bdc, 47bdcd0 and 491a2c5, which some entries below and other pages of doc/ name, are therefore not in this history, and their changes lie in those five commits.
+
 ## Transconductor current 16% low
 
 The first cut gave each transconductor 0.63 mA instead of 0.75 mA (operating point at tt). Its reference diode in bias runs at VDS = VGS = 0.71 V, while the transconductor's drain sits near 0.36 V, and channel-length modulation at L = 0.13 um made up the difference. The transconductor was widened from 15 to 18 unit fingers against the one-finger reference.
