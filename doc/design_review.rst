@@ -289,14 +289,14 @@ findings on the plan.
      - Blocks saturation and no_latch.
      - The invariants benches step their bursts from -14 dBm in 1 dB steps
        up to each corner's own compression point and print the follower
-       sinks' margin. The quad is 120 um with a 0.1 V gate swing, the
+       sinks' margin. The quad is 120 um with a 0.12 V gate swing, the
        injectors carry more of the core current, and the followers and
        sinks are 216/0.5 um and 144/1 um at 0.42 mA (doc/failures.md).
      - saturation, no_latch and sink_saturation at every corner in
        signoff/mixer.toml and signoff/crossings.toml, saturation over 20
        seeds at ss_hot in signoff/mismatch.toml, and the same rows in
-       signoff/quadrature.toml, where saturation and sink_saturation stay
-       open in signoff/pending.
+       signoff/quadrature.toml, whose 125 um injectors compress each
+       channel before its quad and transconductors leave saturation.
    * - S2
      - The merged core kept Magic's pre_layout=0, which drops the kit's
        gate-to-contact estimate, so each 60 um switch read 57 fF of gate
@@ -347,6 +347,7 @@ findings on the plan.
      - Configurations run in two lanes, and the iip3, p1db, startup and
        feedthrough runs are shorter. doc/ci_time.md gives the CPU time of
        every bench.
-     - The clean-clone run of commit b278c39 took 80 min 1 s, so the aim
-       is not met and stands in signoff/pending. The stepped invariants
-       benches of S1 dominate.
+     - Every configuration runs with a truncation-error tolerance of 20.
+       The clean-clone run of commit 0d41033 took 55 min 27 s and passed,
+       so the aim is not met and stands in signoff/pending after three
+       recorded attempts. The stepped invariants benches of S1 dominate.

@@ -16,56 +16,54 @@ orrinjectmixer is a double-balanced active receive mixer for a 2.4 GHz CW and FM
 
 ## Results
 
-Every figure in this section comes from one run of `bash .ci/run` on a clean clone of commit b278c39, with an empty HOME, on 8 cores, unless a paragraph names another run. The run took 80 min 1 s and failed, on the two configurations the table names. The core (rf_gm, quad and if_load) is drawn and extracted (capacitance only, fingers merged as the Layout section describes, with the kit's gate-to-contact estimate kept). The bias, lo_buffer and if_buffer blocks are schematics with junction areas and estimated wire loads, so signoff labels the mixer's rows "met on the schematic". The typical corner is tt, 1.2 V, 27 °C. The worst corner is the worst of tt, ss_cold (1.14 V, −20 °C, wcs), ss_hot (1.14 V, 85 °C, wcs) and ff_cold (1.26 V, −20 °C, bcs). doc/datasheet.md gives the same figures as a user of the IP reads them.
+Every figure in this section comes from one run of `bash .ci/run` on a clean clone of commit 0d41033, with an empty HOME, on 8 cores, unless a paragraph names another run. The run took 55 min 27 s and passed. The core (rf_gm, quad and if_load) is drawn and extracted (capacitance only, fingers merged as the Layout section describes, with the kit's gate-to-contact estimate kept). The bias, lo_buffer and if_buffer blocks are schematics with junction areas and estimated wire loads, so signoff labels the mixer's rows "met on the schematic". The typical corner is tt, 1.2 V, 27 °C. The worst corner is the worst of tt, ss_cold (1.14 V, −20 °C, wcs), ss_hot (1.14 V, 85 °C, wcs) and ff_cold (1.26 V, −20 °C, bcs). doc/datasheet.md gives the same figures as a user of the IP reads them.
 
 | configuration | verdict |
 |---|---|
-| signoff/mismatch.toml | SIGNOFF PASS |
 | signoff/mixer.toml | SIGNOFF PASS |
 | signoff/core.toml | SIGNOFF PASS |
-| signoff/quadrature.toml | SIGNOFF FAIL, on saturation, sink_saturation and p1db |
-| signoff/crossings.toml | SIGNOFF FAIL, on gain_crossings and saturation_crossings |
+| signoff/mismatch.toml | SIGNOFF PASS |
+| signoff/crossings.toml | SIGNOFF PASS |
+| signoff/quadrature.toml | SIGNOFF PASS |
 | signoff/macro.toml, bias.toml, if_buffer.toml, lo_buffer.toml, core_iq.toml, lo_quadrature.toml | SIGNOFF OPEN, every row met on the schematic and listed as not drawn |
-
-The crossings configuration failed on its gain and saturation rows, which the earlier circuit met and which now stand in signoff/pending with their figures. The quadrature configuration failed on three rows. Its saturation and sink_saturation rows are unmet at several corners and now stand in signoff/pending with their figures. Its p1db bench, then one staircase ending at −6 dBm, found no 1 dB point at ss_cold, and the configuration now runs the staged staircase to −3 dBm (doc/failures.md). On it `signoff sim signoff/quadrature.toml p1db --corner ss_cold` gave −5.87 dBm. No run of the whole CI has been made since those changes.
 
 ### Mixer, extracted core (signoff/mixer.toml)
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
-| converts_tt, converts: IF line over every other line, 1 to 200 MHz | ≥ 40 dB | 72.3 dB | 68.1 dB | ss_cold |
-| gain: conversion gain at −30 dBm | ≥ 6 dB | 7.57 dB | 6.78 dB | ss_hot |
-| iip3: two tones at 2.44 and 2.46 GHz | ≥ −4 dBm | −1.30 dBm | −1.79 dBm | ss_hot |
-| p1db: input 1-dB compression | ≥ −14 dBm | −10.91 dBm | −11.09 dBm | ff_cold |
-| power: supply power, LO buffer included | ≤ 12 mW | 5.83 mW | (tt only) | |
-| loop_gain: differential loop gain of the injection pair | < 0.8 | 0.237 | 0.241 | ss_hot |
-| settle: bias settled after a 10 µs supply ramp | ≤ 1 µs | 0.02 µs | 0.02 µs | every corner |
-| lo_feedthrough: LO line at the IF, worst of 20 seeds | ≤ −40 dBc | −55.7 dBc | (tt only) | |
-| saturation: least VDS − VDSAT from −14 dBm up to the corner's compression point | ≥ 0 mV | 92.9 mV | 37.7 mV | ss_cold |
+| converts_tt, converts: IF line over every other line, 1 to 200 MHz | ≥ 40 dB | 70.2 dB | 66.0 dB | ss_cold |
+| gain: conversion gain at −30 dBm | ≥ 6 dB | 8.45 dB | 7.84 dB | ss_hot |
+| iip3: two tones at 2.44 and 2.46 GHz | ≥ −4 dBm | −1.10 dBm | −1.49 dBm | ss_hot |
+| p1db: input 1-dB compression | ≥ −14 dBm | −10.92 dBm | −11.23 dBm | ff_cold |
+| power: supply power, LO buffer included | ≤ 12 mW | 5.87 mW | (tt only) | |
+| loop_gain: differential loop gain of the injection pair | < 0.8 | 0.243 | 0.246 | ff_cold |
+| settle: bias settled after a 10 µs supply ramp | ≤ 1 µs | 0.04 µs | 0.04 µs | tt, ss_cold, ff_cold |
+| lo_feedthrough: LO line at the IF, worst of 20 seeds | ≤ −40 dBc | −59.3 dBc | (tt only) | |
+| saturation: least VDS − VDSAT from −14 dBm up to the corner's compression point | ≥ 0 mV | 99.3 mV | 11.2 mV | ss_cold |
 | no_latch: IF DC shift 100 ns after each of the same bursts | ≤ 5 mV | 0.000 mV | 0.000 mV | every corner |
-| sink_saturation (project's own): least VDS − VDSAT of the follower sinks over the same bursts | ≥ 0 mV | 305.8 mV | 113.4 mV | ss_cold |
-| model_gain: Verilog-A model against the transistors | ≤ 0.5 dB | 0.291 dB | 0.291 dB | tt |
-| model_cg (project's own): conversion gain of the fitted model | ≥ 6 dB | 7.86 dB | 7.04 dB | ss_hot |
-| injection_advantage (stretch): gain over a resistive load, schematic | ≥ 6 dB | 3.88 dB, unmet | (tt only) | |
+| sink_saturation (project's own): least VDS − VDSAT of the follower sinks over the same bursts | ≥ 0 mV | 285.9 mV | 90.4 mV | ss_cold |
+| model_gain: Verilog-A model against the transistors | ≤ 0.5 dB | 0.362 dB | 0.362 dB | tt |
+| model_cg (project's own): conversion gain of the fitted model | ≥ 6 dB | 8.81 dB | 8.17 dB | ss_hot |
+| injection_advantage (stretch): gain over a resistive load, schematic | ≥ 6 dB | 3.98 dB, unmet | (tt only) | |
 | noise_figure (stretch): DSB NF at 20 MHz, a .noise estimate | ≤ 15 dB | 13.7 dB | (tt only) | |
 
-The gain row has 0.78 dB of margin at ss_hot. The 120 µm quad with its 0.1 V gate swing and the kit's gate-to-contact estimate in the extracted core each took part of the gain that the earlier circuit had, and no run has separated the two. The larger LO swing of the crossings section below raised the gain to 8.45 dB at tt and 7.84 dB at ss_hot (`signoff sim signoff/mixer.toml gain --corner CORNER -j 1`), and doc/failures.md gives that design's other mixer figures.
+The gain row has 1.84 dB of margin at ss_hot. The LO buffer's divider puts 0.116 V peak on the quad gates at tt and at ss_hot. Against the previous clean-clone run, the 13 µm divider shunt and the new v_locm level of the crossings section below raised the gain by 0.6 dB (ss_cold) to 1.1 dB (ss_hot). The saturation row's least margin, 11.2 mV at ss_cold, is set by the conducting quad device at the corner's compression point of −7.71 dBm, with the transconductors at 33.9 mV.
 
 The invariants bench runs one transient of 100 ns bursts at 2.42 GHz, a −30 dBm reference and then 1 dB steps from −14 dBm, until one step is past 1 dB of compression, and ends with one burst at the interpolated point. It measures the gain of each burst against the reference, so it finds the corner's own compression point, within 0.02 dB of the p1db bench. The saturation row takes the least margin of the transconductors and the conducting quad device over every burst. The least margin falls at the compression point at every corner.
 
-The iip3 figure is the worse of the two third-order products at the upper level of the highest pair of levels that qualifies. A pair qualifies when both products at its lower level stand at least 20 dB above a single tone's leak at that level, and when each product's slope between the two levels lies in 2.6 to 3.4. The first pair is −32 and −27 dBm per tone. While a pair is refused, the bench steps both tones down by 5 dB and reuses the level already run, down to a lower level of −47 dBm, and it fails if no pair qualifies. In this run the first pair qualified at all four corners.
+The iip3 figure is the worse of the two third-order products at the upper level of the highest pair of levels that qualifies. A pair qualifies when both products at its lower level stand at least 20 dB above a single tone's leak at that level, and when each product's slope between the two levels lies in 2.6 to 3.4. The first pair is −32 and −27 dBm per tone. While a pair is refused, the bench steps both tones down by 5 dB and reuses the level already run, down to a lower level of −47 dBm, and it fails if no pair qualifies. In this run the first pair qualified at every corner of every configuration.
 
 The p1db bench first runs the reference at −30 dBm and a staircase from −18 to −3 dBm in 3 dB steps, one transient in all. A second transient fills the first bracketing pair in the specification's 1 dB steps, and the point is interpolated between the two 1 dB steps that bracket 1 dB of compression. A staircase that never compresses by 1 dB fails, as does one already compressed by 1 dB at −18 dBm.
 
 The loop_gain figure is the largest of three states of the quad, the crossing and either switched state.
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis. The quad is frozen once switched and once at its crossing. The noise bench gave an NF of 36.8 dB at 1 kHz and 18.5 dB at 100 kHz, and a 1/f corner of 240 kHz at tt. The injectors set most of it, as the datasheet's Noise section describes.
+The noise figure is an estimate, because ngspice has no periodic noise analysis. The quad is frozen once switched and once at its crossing. The noise bench gave an NF of 36.9 dB at 1 kHz and 18.6 dB at 100 kHz, and a 1/f corner of 244 kHz at tt. The injectors set most of it, as the datasheet's Noise section describes.
 
 The injection_advantage row is a stretch row and is unmet. Reaching 6 dB needs the transconductors near gm/ID 4.4, whose VDSAT does not fit the 1.14 V stack.
 
 ### Drawn core (signoff/core.toml)
 
-DRC found no violation in the kit's deck, LVS matched, and both planted faults were caught. The core_gain row gave 7.57 dB at tt, 7.87 dB at ss_cold, 6.78 dB at ss_hot and 7.91 dB at ff_cold. Its bench runs the whole mixer, and the gain deck takes bias, lo_buffer and if_buffer from cells/ as schematics. The area is 16,302 µm².
+DRC found no violation in the kit's deck, LVS matched, and both planted faults were caught. The core_gain row gave 8.45 dB at tt, 8.45 dB at ss_cold, 7.84 dB at ss_hot and 8.60 dB at ff_cold. Its bench runs the whole mixer, and the gain deck takes bias, lo_buffer and if_buffer from cells/ as schematics. The area is 16,302 µm².
 
 ### Mismatch (signoff/mismatch.toml)
 
@@ -73,33 +71,28 @@ Twenty fixed seeds ran on the extracted core at the corners where matching costs
 
 | row | limit | corner | least | greatest |
 |---|---|---|---|---|
-| gain_mismatch | ≥ 6 dB | ss_hot | 6.54 dB | 7.04 dB |
-| gain_sigma (stretch) | ≤ 0.54 dB | ss_hot | 0.14 dB | |
-| saturation_mismatch, from −14 dBm up to each seed's compression point | ≥ 0 mV | ss_hot | 82.2 mV | 107.2 mV |
-| loop_gain_mismatch | < 0.8 | ff_cold | 0.228 | 0.255 |
+| gain_mismatch | ≥ 6 dB | ss_hot | 7.55 dB | 8.22 dB |
+| gain_sigma (stretch) | ≤ 0.54 dB | ss_hot | 0.16 dB | |
+| saturation_mismatch, from −14 dBm up to each seed's compression point | ≥ 0 mV | ss_hot | 22.4 mV | 52.0 mV |
+| loop_gain_mismatch | < 0.8 | ff_cold | 0.227 | 0.263 |
+
+The 20 seeds at ss_hot keep at least 22.4 mV, against 38.1 mV without mismatch. On the earlier bias of commit 9eb2479, `signoff run -j 3 signoff/mismatch.toml` on a clean clone gave 82.2 to 107.2 mV. The higher v_locm at hot, which restored the crossings' gain, moved that margin from the transconductors to the quad.
 
 ### Crossings (signoff/crossings.toml)
 
 | row | limit | ss_hot_bcs | ss_cold_bcs | ff_hot_low | ff_cold_wcs |
 |---|---|---|---|---|---|
-| gain_crossings | ≥ 6 dB | 5.10 dB, unmet | 6.40 dB | 4.78 dB, unmet | 9.38 dB |
-| saturation_crossings | ≥ 0 mV | 44.9 mV | −1.12 mV, unmet | 69.9 mV | 146.4 mV |
-| iip3_crossings | ≥ −4 dBm | −0.96 dBm | +0.64 dBm | −2.33 dBm | −1.88 dBm |
-
-The gain at the crossings with bcs resistors and at ff_hot_low fell by 2 to 3 dB against the earlier circuit, far more than at the locked corners. The bcs capacitor corner shrinks every cap_cmim of the LO divider while the quad's gate capacitance stays, so the swing at the quad gates fell to 0.086 V peak at ff_hot_low, too little for the 120 µm quad when hot. The v_locm level also sat lowest at ss_cold_bcs, which left the transconductors short there. Since that run, the divider's shunt capacitor shrank from 16 µm to 13 µm, the v_locm level carries the Widlar current less a plain copy of ibias, and half of the injection sink's current is a plain copy of ibias (doc/failures.md). `signoff sim signoff/crossings.toml BENCH --corner CORNER -j 1` on that design gave the figures below, and no whole run of the configuration has been made on it.
-
-| row | limit | ss_hot_bcs | ss_cold_bcs | ff_hot_low | ff_cold_wcs |
-|---|---|---|---|---|---|
 | gain_crossings | ≥ 6 dB | 6.31 dB | 7.15 dB | 6.36 dB | 9.66 dB |
 | saturation_crossings | ≥ 0 mV | 45.3 mV | 14.7 mV | 51.8 mV | 161.9 mV |
+| iip3_crossings | ≥ −4 dBm | −0.35 dBm | +2.49 dBm | −2.85 dBm | −3.64 dBm |
 
-The saturation figures at ss_hot_bcs and ff_cold_wcs come from benches/invariants.py run outside signoff on the same netlist, with its usual first burst at −14 dBm. ff_cold_wcs compresses at −13.54 dBm, within 0.5 dB of that first burst. On this design the iip3 bench gave −2.85 dBm at ff_hot_low and −0.35 dBm at ss_hot_bcs, and was not run at the other two crossings.
+The bcs capacitor corner shrinks every cap_cmim of the LO divider while the quad's gate capacitance stays, so the swing at the quad gates falls at ss_hot_bcs and ff_hot_low. With the divider's 16 µm shunt the gain there had fallen to 4.78 dB and 5.10 dB. The shunt is now 13 µm, and the gates swing 0.101 V peak at ff_hot_low and 0.105 V at ss_hot_bcs. The v_locm level carries the Widlar current less a plain copy of ibias, so v_locm no longer falls with bcs resistors at the cold slow corner, and half of the injection sink's current is a plain copy of ibias (doc/failures.md). Both hot crossings keep about 0.3 dB of gain margin. ff_cold_wcs compresses at −13.54 dBm, within 0.5 dB of the invariants bench's first burst.
 
 ff_hot_low is ff at 85 °C and 1.14 V with bcs resistors, and ff_cold_wcs is ff at −20 °C and 1.26 V with wcs resistors. doc/crossings.md holds every bench at the four crossings from `make crossings`, on an earlier circuit.
 
 ### Blocks not drawn yet
 
-The specification locks a gain row for the bias generator, the LO buffer, the IF buffer and the whole macro drawn, and for the quadrature core and its LO path drawn. Each has a configuration that runs its rows on the schematic, and each row stands in signoff/pending until its block is drawn. In this run every one of them was met on the schematic, with the least gain 6.78 dB (bias, lo_buffer and if_buffer, which run the extracted core), 7.73 dB (macro, whole schematic) and 8.32 dB (core_iq and lo_quadrature). macro_lo_feedthrough gave −55.3 dBc at the worst of 20 seeds.
+The specification locks a gain row for the bias generator, the LO buffer, the IF buffer and the whole macro drawn, and for the quadrature core and its LO path drawn. Each has a configuration that runs its rows on the schematic, and each row stands in signoff/pending until its block is drawn. In this run every one of them was met on the schematic, with the least gain 7.84 dB (bias, lo_buffer and if_buffer, which run the extracted core), 8.75 dB (macro, whole schematic) and 8.80 dB (core_iq and lo_quadrature). macro_lo_feedthrough gave −56.1 dBc at the worst of 20 seeds.
 
 ### Quadrature version (signoff/quadrature.toml)
 
@@ -107,24 +100,24 @@ The quadrature version shares the transconductors between an I and a Q quad, eac
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
-| gain_i: I channel conversion gain at −30 dBm | ≥ 6 dB | 8.86 dB | 8.44 dB | ss_hot |
-| gain_q: Q channel conversion gain at −30 dBm | ≥ 6 dB | 8.86 dB | 8.32 dB | ss_hot |
-| iip3: worse channel and side | ≥ −4 dBm | +1.60 dBm | +0.40 dBm | ss_hot |
-| p1db: worse channel | ≥ −14 dBm | −7.78 dBm | −8.86 dBm at the three corners that gave a figure | ss_hot |
-| power: LO path included | ≤ 12 mW | 11.16 mW | (tt only) | |
-| loop_gain: largest over five quad states and both channels | < 0.8 | 0.121 | 0.122 | ff_cold |
-| settle: after a 10 µs supply ramp | ≤ 1 µs | 0.08 µs | 0.08 µs | every corner |
-| lo_feedthrough: either channel, worst of 20 seeds | ≤ −40 dBc | −57.8 dBc | (tt only) | |
-| saturation: from −14 dBm up to the corner's compression point | ≥ 0 mV | 12.3 mV | −72.1 mV, unmet | ss_cold |
+| gain_i: I channel conversion gain at −30 dBm | ≥ 6 dB | 9.47 dB | 8.95 dB | ss_hot |
+| gain_q: Q channel conversion gain at −30 dBm | ≥ 6 dB | 9.47 dB | 8.80 dB | ss_hot |
+| iip3: worse channel and side | ≥ −4 dBm | −2.86 dBm | −3.64 dBm | ff_cold |
+| p1db: worse channel | ≥ −14 dBm | −12.30 dBm | −12.69 dBm | ff_cold |
+| power: LO path included | ≤ 12 mW | 11.24 mW | (tt only) | |
+| loop_gain: largest over five quad states and both channels | < 0.8 | 0.280 | 0.284 | ss_hot |
+| settle: after a 10 µs supply ramp | ≤ 1 µs | 0.08 µs | 0.10 µs | ss_cold |
+| lo_feedthrough: either channel, worst of 20 seeds | ≤ −40 dBc | −58.3 dBc | (tt only) | |
+| saturation: from −14 dBm up to the corner's compression point | ≥ 0 mV | 135.1 mV | 27.9 mV | ss_cold |
 | no_latch: IF DC shift after each of the same bursts | ≤ 5 mV | 0.000 mV | 0.000 mV | every corner |
-| sink_saturation (project's own) | ≥ 0 mV | 143.8 mV | −23.1 mV, unmet | ss_cold |
+| sink_saturation (project's own) | ≥ 0 mV | 309.2 mV | 109.0 mV | ss_cold |
 
 | printed figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| compression found by the invariants bench | −7.72 dBm | −5.81 dBm | −8.81 dBm | −7.28 dBm |
-| I/Q gain error | 0.001 dB | 0.235 dB | 0.119 dB | 0.084 dB |
-| I/Q phase error, from 90° | 0.024° | 0.353° | 0.207° | 0.081° |
-| least overlap of adjacent LO phases | 9.4 ps | 22.0 ps | 13.9 ps | 7.3 ps |
+| compression found by the invariants bench | −12.19 dBm | −8.62 dBm | −12.36 dBm | −12.61 dBm |
+| I/Q gain error | 0.000 dB | 0.255 dB | 0.148 dB | 0.093 dB |
+| I/Q phase error, from 90° | 0.028° | 0.321° | 0.201° | 0.080° |
+| least overlap of adjacent LO phases | 9.3 ps | 21.8 ps | 14.0 ps | 7.2 ps |
 
 ## Ports
 
@@ -132,7 +125,7 @@ The quadrature version shares the transconductors between an I and a Q quad, eac
 |---|---|---|---|
 | rf_p, rf_n | in | AC-coupled inside | from a 100 Ω differential source |
 | lo_p, lo_n | in | AC-coupled inside | 2.40 GHz, 0 dBm available from 100 Ω differential |
-| if_p, if_n | out | DC 0.37 V at tt | into 10 kΩ ∥ 1 pF differential |
+| if_p, if_n | out | DC 0.62 V at tt | into 10 kΩ ∥ 1 pF differential |
 | ibias | in | 50 µA sunk to vss | 0.64 V at the pin at tt |
 | vdd, vss | supply | 1.14 to 1.26 V | −20 to 85 °C |
 
@@ -226,17 +219,15 @@ On the layout of commit b67491a, which placed px and nx left of the axis and py 
 
 The quad's placement follows SIZES["switch"] in layout/core.py, so a wider switch needs only a change of that entry and of cells/quad.spice. Any even finger count from 16 up is drawn, with fingers of at least 1.94 µm, and the script stops on any other. The substrate ring, the gate feeds and the couplers move out with the quad's width, while the x and y trunks stay 9.95 µm from the axis. `make layout` followed by DRC, LVS and `make rules` passed on copies with 100 µm in 50 fingers and 120 µm in 60 fingers, at 15,177 and 16,302 µm². With the injectors and loads of this layout, the copy with 120 µm in 60 fingers passed `signoff run signoff/core.toml --only drc,lvs` and `make rules` again.
 
-`signoff run signoff/core.toml -j 2` on commit 7413b29 gave these results and ended SIGNOFF PASS. Both planted faults were caught. The Results section's figures for the drawn core come from an earlier layout.
+The clean-clone run of commit 0d41033 gave these results for the core, and signoff/core.toml ended SIGNOFF PASS with both planted faults caught.
 
 | check | result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
-| LVS, Magic and netgen | match |
-| extracted core | 295 instances (276 MOS fingers, 10 of them dummies on vdd), 142 capacitors, 378 fF of wiring |
-| area | 117.2 × 110.3 µm, 12,927 µm² |
-| core_gain at tt, ss_cold, ss_hot, ff_cold | 8.29, 8.04, 8.05, 8.31 dB |
-
-The same gain bench on the merged netlist of commit ae4a8b0 (`signoff sim signoff/core.toml gain --corner tt`) gave 8.32 dB.
+| LVS, Magic and netgen | 21 devices and 10 ports match |
+| extracted core | 396 MOS fingers, 10 of them dummies on vdd, 19 rppd and cap_cmim devices, 141 capacitors, 457 fF of wiring |
+| area | 147.8 × 110.3 µm, 16,302 µm² |
+| core_gain at tt, ss_cold, ss_hot, ff_cold | 8.45, 8.45, 7.84, 8.60 dB |
 
 Magic writes one MOS instance a finger. One gain run at ss_cold on that netlist (`signoff sim signoff/core.toml gain --corner ss_cold`), made before the bias and the LO divider reached their present sizes, took 131 s and gave 8.28 dB, against 22 s for the schematic at tt, on a machine shared with other simulations. `make layout` therefore also writes build/layout/core_merged.spice with layout/merge.py. It merges each device's parallel fingers into one instance with ng and the summed junction areas and perimeters, and keeps every capacitor that Magic extracted. signoff/core.toml names it as the core's extracted netlist, and the same run on it took 23 s. The merged netlist gives 0.34 dB more gain and a larger LO swing at the quad gates, 0.217 V against 0.193 V. The design review expects the kit's fixed gate fringe, counted once a finger, to load each quad gate node by about 46 fF, but no run has separated that cause.
 
@@ -278,7 +269,7 @@ The model bench, benches/model.py, fits every parameter at the corner from runs 
 
 Holding x and y keeps the current division at the transconductor drains, since the held sources carry only the share that passes the quad. The node is averaged over the LO period because its conductance moves from 1.38 mS with the quad at its crossing to 1.0 mS with the quad switched. A first fit with the switched node alone put the model 0.45 dB above the transistors at tt.
 
-The bench prints the 17 parameters, then runs the gain bench's stimulus on the transistors and on the model and prints cg_transistor_db, cg_model_db and gain_error_db. Last it runs the model with the iip3 bench's tones and the p1db bench's levels and prints iip3_model_dbm and p1db_model_dbm. The model decks use reltol 1e-6, because the model's IM3 lines at −32 dBm per tone lie near the error that reltol 1e-4 allows on a 0.37 V output. With 1e-4 the low-side slope at tt came out 2.600. The bench stops if build/model/mixer.osdi is missing or older than model/mixer.va.
+The bench prints the 17 parameters, then runs the gain bench's stimulus on the transistors and on the model and prints cg_transistor_db, cg_model_db and gain_error_db. Last it runs the model with the iip3 bench's tones and the p1db bench's levels and prints iip3_model_dbm and p1db_model_dbm. The model decks use reltol 1e-6, because the model's IM3 lines at −32 dBm per tone lie near the error that reltol 1e-4 allows on an output that sits near 0.6 V. With 1e-4 the low-side slope at tt came out 2.600. The bench stops if build/model/mixer.osdi is missing or older than model/mixer.va.
 
 These figures come from the model bench in the CI run of the Results section.
 
@@ -442,13 +433,12 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 
 ## Open items
 
-signoff/pending lists the blocks not drawn yet, the quadrature version's saturation and sink_saturation rows, the crossings' gain and saturation rows, and the CI time. Each row there gives its figure.
+signoff/pending lists the blocks not drawn yet and the CI time. Each row there gives its figure.
 
-- The clean-clone run failed on signoff/crossings.toml and signoff/quadrature.toml. Their unmet rows now stand in signoff/pending, and the quadrature p1db bench now reaches −3 dBm, but no whole run of CI has been made since.
-- CI took 80 min 1 s on a clean clone, against an aim of 30 min. The stepped invariants benches dominate, and doc/ci_time.md gives the CPU time of every bench.
-- The crossings' gain and saturation rows are met in single-bench runs of the design with the 13 µm divider shunt, but with about 0.3 dB of gain margin at the hot crossings and 11.2 mV of saturation margin at the mixer's ss_cold, and no whole run of CI has been made on it. ff_cold_wcs compresses at −13.54 dBm.
-- The IF path's 1/f corner is 240 kHz at tt, against an aim of 100 kHz for FMCW beat tones. The injectors set it, and a corner of 100 kHz needs about four times their gate area in the drawn core (doc/failures.md).
-- The stronger injection moved the mixer's worst IIP3 from +0.76 dBm on the earlier circuit to −1.79 dBm and its worst P1dB from −10.12 dBm to −11.09 dBm.
+- CI took 55 min 27 s on a clean clone, against an aim of 30 min. The stepped invariants benches dominate, and doc/ci_time.md gives the CPU time of every bench.
+- Several rows pass with thin margins. The crossings' gain keeps about 0.3 dB at ss_hot_bcs and ff_hot_low, and their IIP3 0.36 dB at ff_cold_wcs. The quadrature IIP3 keeps 0.37 dB at ff_cold. The mixer's saturation keeps 11.2 mV at ss_cold, and 22.4 mV over the 20 seeds at ss_hot.
+- The IF path's 1/f corner is 244 kHz at tt, against an aim of 100 kHz for FMCW beat tones. The injectors set it, and a corner of 100 kHz needs about four times their gate area in the drawn core (doc/failures.md).
+- The stronger injection moved the mixer's worst IIP3 from +0.76 dBm on the earlier circuit to −1.49 dBm and its worst P1dB from −10.12 dBm to −11.23 dBm.
 - The SFDR records run on the model fitted at tt alone, and the transistor curves exist at tt alone, both on the earlier circuit.
 - The quadrature version has no planted fault and no mismatch run.
 - The limiters are single fingers and stand 0.905 µm either side of their centre, and x couples 0.072 fF more than y to gate_n in the extracted core, from no shape that was found.

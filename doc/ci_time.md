@@ -117,3 +117,23 @@ The staged quadrature p1db costs 163 s more than the single staircase at tt and 
 ## What the configurations run now
 
 signoff/quadrature.toml runs the staged p1db bench, timed above on commit fa7bfba, since at ss_cold the 120 µm quad compresses beyond the single staircase's last level of −6 dBm. The invariants benches now step their bursts from −14 dBm up to each corner's compression point, which the runs above predate, so their rows in the table are low. In the clean-clone run of commit b278c39 the quadrature invariants bench took 25 to 46 minutes a corner, and the 20 seeds of the mismatch configuration's invariants most of its 40 minutes.
+
+## The clean-clone run on commit 0d41033
+
+Every configuration now runs with a truncation-error tolerance of 20, which made the timed benches at tt about 25 to 33% faster without moving their figures (doc/failures.md). The clean-clone run of `bash .ci/run` on commit 0d41033, with an empty HOME on 8 cores, took 55 min 27 s and passed. The table gives each configuration's wall time in its lane.
+
+| configuration | wall time |
+|---|---|
+| quadrature | 1892 s |
+| mismatch | 1673 s |
+| mixer | 1611 s |
+| crossings | 701 s |
+| lo_quadrature | 72 s |
+| core_iq | 74 s |
+| macro | 61 s |
+| core | 41 s |
+| lo_buffer | 34 s |
+| if_buffer | 33 s |
+| bias | 32 s |
+
+The aim of 30 minutes is not met. The quadrature, mismatch and mixer runs alone take longer than 30 minutes in two lanes, and their stepped invariants benches take most of their time.

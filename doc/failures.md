@@ -173,6 +173,8 @@ Two scratch runs at ss_cold tested each change on its own. Each was a copy of th
 
 The earlier compression costs linearity. On commit 5e9fab6 the iip3 bench (`signoff sim signoff/quadrature.toml iip3 --corner CORNER -j 1`) gave −2.589 dBm at tt, −2.975 dBm at ss_hot and −3.018 dBm at ff_cold, against +2.364 dBm at ff_cold with the 45 µm injectors on commit f41f32e. A third attempt widened the injectors to 150 µm for one run of the same bench at each of the two corners, with the cell edited for the runs and restored after them. The IIP3 then fell to −3.966 dBm at ff_cold and −3.612 dBm at ss_hot, so 150 µm leaves the −4 dBm row no margin, and 125 µm was kept. The quadrature's other rows stay met at the four corners, with the figures in doc/quadrature.md. The loop gain rose to 0.282 at most (ss_hot), against 0.101 in the run on commit 3f43f6e.
 
+The clean-clone CI run of commit 0d41033, which also holds the bias of the section on the crossings' gain below, met both rows at every corner. The least saturation margin was 27.9 mV and the sinks' 108.98 mV, both at ss_cold with compression at −8.62 dBm, and the IIP3 at ff_cold fell to −3.635 dBm.
+
 ## Quadrature p1db ended before compression at ss_cold
 
 In the same run the quadrature p1db bench, then one staircase from −30 dBm up to −6 dBm, reached only 0.942 dB of compression at ss_cold, so it printed no figure. The later compression of the 120 µm quad had moved past the staircase's end. The staged staircase of benches/staircase.py, which the mixer's p1db shares and which reaches −3 dBm, replaced it.
@@ -199,6 +201,8 @@ The third attempt raised the truncation-error tolerance trtol from its default o
 | mixer model | model IIP3 | +1.170 dBm | +1.168 dBm | | |
 
 The single tone's leak in the mixer's iip3 bench rose from −123.4 to −114.5 dBc, 52.9 dB below the IM3 products. The quadrature iip3 bench at ff_cold, its hardest corner for the leak, gave +2.364 dBm with leak margins of 26.8 dB (I) and 37.7 dB (Q), against the bench's 20 dB.
+
+The clean-clone run of .ci/run on commit 0d41033, which holds all three attempts, took 55 min 27 s and passed. signoff/mixer.toml took 1611 s of it, signoff/quadrature.toml 1892 s and signoff/mismatch.toml 1673 s, side by side in the two lanes. The aim of 30 minutes is not met, and the row stays in signoff/pending with that figure.
 
 ## Gain below 6 dB at the crossings
 
@@ -266,3 +270,5 @@ That left the hot crossings only about 0.3 dB of gain margin. Since a plain inje
 At ff_cold_wcs the invariants bench stopped after its first burst, since the mixer was already compressed by more than 1 dB at −14 dBm, so the saturation row had no figure there. The likeliest cause is the injection, which the plain sink holds up at cold, with fast PMOS injectors and the larger wcs load resistors, but no run separated it. This design was dropped, and the kept design is that of commit 731514b.
 
 On the kept design both crossing rows are met in the runs above, with about 0.3 dB of gain margin at the hot crossings and 11.2 mV of saturation margin at the mixer's ss_cold. ff_cold_wcs compresses at −13.54 dBm, within 0.5 dB of the bench's first burst. The planted fault locm_replica_on_vss, applied to a copy of the kept design, gave 3.694 dB at tt with v_locm at 0.504 V (`signoff sim signoff/mixer.toml gain --corner tt -j 1` on the copy), so the gain row still catches it, and the model_cg row was not run on it. The quad now sets the least margin at most corners, since v_locm rose at hot by up to 0.10 V against the design as found (0.958 V against 0.855 V at ff_hot_low). The quadrature version shares this bias cell, and only its gain at tt was run on it.
+
+The clean-clone CI run of commit 0d41033 ran signoff/crossings.toml whole on the kept design and gave the same gain and saturation figures at all four crossings, 6.305 dB at ss_hot_bcs at least and 14.72 mV at ss_cold_bcs. Its IIP3 at ff_cold_wcs was −3.644 dBm and at ss_cold_bcs +2.488 dBm, the two crossings not run above.

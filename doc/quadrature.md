@@ -42,7 +42,7 @@ The quad gate level is set from the conducting high level. A 25 % pulse whose me
 
 ### Results
 
-Every figure in this section comes from one run of `signoff run signoff/quadrature.toml` on commit 3f43f6e, which took 15 minutes 3 s with the configuration's runs in parallel on a machine that other simulations shared. The same configuration in `bash .ci/run` on a clean clone of commit 21aed01 printed the same figures for every row and for the I/Q errors and overlaps. The configuration is of kind models and simulates every block as a schematic with junction areas and estimated wire loads, so signoff labels each row "met on the schematic". It ended SIGNOFF PASS. The corners are the mixer's four, and the worst corner is the worst of tt, ss_cold, ss_hot and ff_cold.
+The figures in this section up to the Benches heading come from one run of `signoff run signoff/quadrature.toml` on commit 3f43f6e, on an earlier circuit with the 60 µm quad, and the end of this page gives the present figures. That run took 15 minutes 3 s with the configuration's runs in parallel on a machine that other simulations shared. The same configuration in `bash .ci/run` on a clean clone of commit 21aed01 printed the same figures for every row and for the I/Q errors and overlaps. The configuration is of kind models and simulates every block as a schematic with junction areas and estimated wire loads, so signoff labels each row "met on the schematic". It ended SIGNOFF PASS. The corners are the mixer's four, and the worst corner is the worst of tt, ss_cold, ss_hot and ff_cold.
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
@@ -123,3 +123,14 @@ The earlier compression costs linearity, and the IIP3 row keeps about 1 dB at ff
 | iip3 | −2.589 dBm | +2.633 dBm | −2.975 dBm | −3.018 dBm |
 | p1db | −12.017 dBm | −7.647 dBm | −12.438 dBm | −12.137 dBm |
 | loop_gain | 0.274 | 0.216 | 0.282 | 0.275 |
+
+The quadrature version shares bias.spice with the mixer, whose v_locm level and injection sink then changed to restore the mixer's gain at the crossings. In the clean-clone CI run of commit 0d41033, which holds that bias, the invariants bench gave the figures below, and the README's Results section gives every row of that run.
+
+| corner | compression | saturation | set by | follower sinks |
+|---|---|---|---|---|
+| tt | −12.19 dBm | 135.1 mV | transconductors | 309.2 mV |
+| ss_cold | −8.62 dBm | 27.9 mV | transconductors, with the quad at 78.4 mV | 109.0 mV |
+| ss_hot | −12.36 dBm | 96.9 mV | quad | 224.6 mV |
+| ff_cold | −12.61 dBm | 121.2 mV | transconductors | 418.0 mV |
+
+The higher v_locm cost the IIP3 row part of its margin. The run gave −3.64 dBm at ff_cold and −2.86 dBm at tt, so the row keeps 0.37 dB at ff_cold.
