@@ -47,7 +47,7 @@ Every figure in this section comes from one run of `bash .ci/run` on a clean clo
 | injection_advantage (stretch): gain over a resistive load, schematic | ≥ 6 dB | 3.98 dB, unmet | (tt only) | |
 | noise_figure (stretch): DSB NF at 20 MHz, a .noise estimate | ≤ 15 dB | 13.7 dB | (tt only) | |
 
-The gain row has 1.84 dB of margin at ss_hot. The LO buffer's divider puts 0.116 V peak on the quad gates at tt and at ss_hot. Against the previous clean-clone run, the 13 µm divider shunt and the new v_locm level of the crossings section below raised the gain by 0.6 dB (ss_cold) to 1.1 dB (ss_hot). The saturation row's least margin, 11.2 mV at ss_cold, is set by the conducting quad device at the corner's compression point of −7.71 dBm, with the transconductors at 33.9 mV.
+The gain row has 1.84 dB of margin at ss_hot. The LO buffer's divider puts 0.116 V peak on the quad gates at tt and at ss_hot. Against the clean-clone run of commit b278c39 (a hash that doc/failures.md explains), the 13 µm divider shunt and the new v_locm level of the crossings section below raised the gain by 0.6 dB (ss_cold) to 1.1 dB (ss_hot). The saturation row's least margin, 11.2 mV at ss_cold, is set by the conducting quad device at the corner's compression point of −7.71 dBm, with the transconductors at 33.9 mV.
 
 The invariants bench runs one transient of 100 ns bursts at 2.42 GHz, a −30 dBm reference and then 1 dB steps from −14 dBm, until one step is past 1 dB of compression, and ends with one burst at the interpolated point. It measures the gain of each burst against the reference, so it finds the corner's own compression point, within 0.02 dB of the p1db bench. The saturation row takes the least margin of the transconductors and the conducting quad device over every burst. The least margin falls at the compression point at every corner.
 
@@ -86,7 +86,7 @@ The 20 seeds at ss_hot keep at least 22.4 mV, against 38.1 mV without mismatch. 
 | saturation_crossings | ≥ 0 mV | 45.3 mV | 14.7 mV | 51.8 mV | 161.9 mV |
 | iip3_crossings | ≥ −4 dBm | −0.35 dBm | +2.49 dBm | −2.85 dBm | −3.64 dBm |
 
-The bcs capacitor corner shrinks every cap_cmim of the LO divider while the quad's gate capacitance stays, so the swing at the quad gates falls at ss_hot_bcs and ff_hot_low. With the divider's 16 µm shunt the gain there had fallen to 4.78 dB and 5.10 dB. The shunt is now 13 µm, and the gates swing 0.101 V peak at ff_hot_low and 0.105 V at ss_hot_bcs. The v_locm level carries the Widlar current less a plain copy of ibias, so v_locm no longer falls with bcs resistors at the cold slow corner, and half of the injection sink's current is a plain copy of ibias (doc/failures.md). Both hot crossings keep about 0.3 dB of gain margin. ff_cold_wcs compresses at −13.54 dBm, within 0.5 dB of the invariants bench's first burst.
+The bcs capacitor corner shrinks every cap_cmim of the LO divider while the quad's gate capacitance stays, so the swing at the quad gates falls at ss_hot_bcs and ff_hot_low. With the divider's 16 µm shunt the gain there had fallen to 4.78 dB and 5.10 dB in the clean-clone run of commit b278c39. The shunt is now 13 µm, and the gates swing 0.101 V peak at ff_hot_low and 0.105 V at ss_hot_bcs. The v_locm level carries the Widlar current less a plain copy of ibias, so v_locm no longer falls with bcs resistors at the cold slow corner, and half of the injection sink's current is a plain copy of ibias (doc/failures.md). Both hot crossings keep about 0.3 dB of gain margin. ff_cold_wcs compresses at −13.54 dBm, within 0.5 dB of the invariants bench's first burst.
 
 ff_hot_low is ff at 85 °C and 1.14 V with bcs resistors, and ff_cold_wcs is ff at −20 °C and 1.26 V with wcs resistors. doc/crossings.md holds every bench at the four crossings from `make crossings`, on an earlier circuit.
 
