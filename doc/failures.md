@@ -272,3 +272,7 @@ At ff_cold_wcs the invariants bench stopped after its first burst, since the mix
 On the kept design both crossing rows are met in the runs above, with about 0.3 dB of gain margin at the hot crossings and 11.2 mV of saturation margin at the mixer's ss_cold. ff_cold_wcs compresses at −13.54 dBm, within 0.5 dB of the bench's first burst. The planted fault locm_replica_on_vss, applied to a copy of the kept design, gave 3.694 dB at tt with v_locm at 0.504 V (`signoff sim signoff/mixer.toml gain --corner tt -j 1` on the copy), so the gain row still catches it, and the model_cg row was not run on it. The quad now sets the least margin at most corners, since v_locm rose at hot by up to 0.10 V against the design as found (0.958 V against 0.855 V at ff_hot_low). The quadrature version shares this bias cell, and only its gain at tt was run on it.
 
 The clean-clone CI run of commit 0d41033 ran signoff/crossings.toml whole on the kept design and gave the same gain and saturation figures at all four crossings, 6.305 dB at ss_hot_bcs at least and 14.72 mV at ss_cold_bcs. Its IIP3 at ff_cold_wcs was −3.644 dBm and at ss_cold_bcs +2.488 dBm, the two crossings not run above.
+
+## Stretch row: gain over a resistive load below 6 dB
+
+The stretch row asks for 6 dB of gain over a resistive-load version of equal current and sizes, at tt on the schematic. The resistive bench gave 3.98 dB in the clean-clone CI run of commit 0d41033, and 4.03 dB on the first circuit, the best figure so far. The advantage is 1/((1 − α)(1 − L)) for an injected share α and a loop gain L, so 6 dB needs (1 − α)(1 − L) near 0.5. Within the gain window at ss_cold that needs the transconductors near gm/ID 4.4, and their VDSAT does not fit the 1.14 V stack under the quad and the load. A larger injected share also compresses the IF nodes earlier, which the saturation and IIP3 rows above already limit. No design change aimed at this row has been tried, since the analysis shows it out of reach, and the row gates nothing. It stays printed as unmet in the README and the datasheet.
