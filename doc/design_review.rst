@@ -351,3 +351,26 @@ findings on the plan.
        The clean-clone run of commit 0d41033 took 55 min 27 s and passed,
        so the aim is not met and stands in signoff/pending after three
        recorded attempts. The stepped invariants benches of S1 dominate.
+
+Review of the sign-off of commit 2bff54a
+----------------------------------------
+
+A review of the sign-off of commit 2bff54a compared its documents and rows
+with the specification and reran cases that the rows leave out. M1 is its
+finding on the documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - M1
+     - The README claimed the mismatch seeds cover every corner, but at
+       ss_cold the quad fails saturation under mismatch.
+     - Overstates the design.
+     - The README names each mismatch row's corner and the ss_cold failure.
+     - None, no mismatch row runs at ss_cold.

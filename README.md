@@ -67,7 +67,7 @@ DRC found no violation in the kit's deck, LVS matched, and both planted faults w
 
 ### Mismatch (signoff/mismatch.toml)
 
-Twenty fixed seeds ran on the extracted core at the corners where matching costs the most. Every seed met the specification's limit.
+Twenty fixed seeds ran on the extracted core, for the gain and saturation rows at ss_hot and for the loop gain at ff_cold. Every seed met the specification's limit. At ss_cold, where the nominal saturation margin is least, the conducting quad device fails saturation near the compression point under mismatch, and no mismatch row runs there.
 
 | row | limit | corner | least | greatest |
 |---|---|---|---|---|
