@@ -15,7 +15,7 @@ $(SIZING_TABLES) &: sizing/gmid.py
 	python3 sizing/gmid.py
 
 # Benches run at the typical corner by make sim
-BENCHES := convert gain iip3 p1db power loopgain startup feedthrough invariants resistive noise model
+BENCHES := convert gain iip3 power loopgain startup feedthrough invariants resistive noise model
 
 # Configurations that make test signs off, every one in signoff/ but the limits
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -89,7 +89,7 @@ leakage: layout model
 	python3 benches/leakage.py
 
 # Benches of the quadrature version, run at the typical corner by make sim-quadrature
-QUADRATURE_BENCHES := gain iip3 p1db loopgain startup invariants
+QUADRATURE_BENCHES := gain iip3 loopgain startup invariants
 
 .PHONY: sim-quadrature
 

@@ -102,7 +102,7 @@ try:
     plot = raw.read_last_plot(run.path("invariants.raw"))
     time = plot["time"]
     output = plot["if_p"] - plot["if_n"]
-    steps, compression_dbm = bursts.measure(time, levels, {"if": output})
+    steps, p1db = bursts.measure(time, levels, {"if": output})
 
     # Margin of each finger over the whole LO cycle
     def margin(device):
@@ -169,7 +169,7 @@ saturation = min(counted, key=lambda step: min(step["gm"], step["quad"]))
 print(f"least transconductor finger {worst['gm']['gm_finger']}, least sink {worst['sink']['sink_finger']}", flush=True)
 results = (
     ("bursts_run", len(steps), 0),
-    ("compression_dbm", compression_dbm, 3),
+    ("p1db_dbm", p1db, 3),
     ("gm_margin_crossing_mv", 1e3 * worst["gm_crossing"]["gm_crossing"], 2),
     ("gm_margin_cycle_mv", 1e3 * worst["gm"]["gm"], 2),
     ("quad_margin_mv", 1e3 * worst["quad"]["quad"], 2),

@@ -15,10 +15,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # A sample count of 0 runs the bench without mismatch; 1 or more runs that many
 # seeds. Jobs is the -j given to signoff sim, and counts against the slots.
 RUNS = {
-    "p1db": [("signoff/quadrature.toml", "p1db", corner, 0, 1) for corner in ("tt", "ss_cold")],
     "feedthrough": [(configuration, "feedthrough", "tt", 20, 2) for configuration in ("signoff/mixer.toml", "signoff/quadrature.toml")],
     "mixer": [("signoff/mixer.toml", bench, "tt", 0, 1) for bench in (
-        "convert", "gain", "iip3", "p1db", "power", "invariants", "loopgain",
+        "convert", "gain", "iip3", "power", "invariants", "loopgain",
         "startup", "resistive", "noise", "model")],
     "quadrature": [("signoff/quadrature.toml", bench, "tt", 0, 1) for bench in (
         "gain", "invariants", "loopgain", "iip3", "startup")],
@@ -33,7 +32,6 @@ PLAN = [
     ("mixer", "convert", 4, "mixer", "convert", "tt"),
     ("mixer", "gain", 4, "mixer", "gain", "tt"),
     ("mixer", "iip3", 4, "mixer", "iip3", "tt"),
-    ("mixer", "p1db", 4, "mixer", "p1db", "tt"),
     ("mixer", "power", 1, "mixer", "power", "tt"),
     ("mixer", "feedthrough", 20, "mixer", "feedthrough", "tt"),
     ("mixer", "invariants", 4, "mixer", "invariants", "tt"),
@@ -49,8 +47,6 @@ PLAN = [
     ("quadrature", "invariants", 4, "quadrature", "invariants", "tt"),
     ("quadrature", "loopgain", 4, "quadrature", "loopgain", "tt"),
     ("quadrature", "iip3", 4, "quadrature", "iip3", "tt"),
-    ("quadrature", "p1db at tt, ss_hot, ff_cold", 3, "quadrature", "p1db", "tt"),
-    ("quadrature", "p1db at ss_cold", 1, "quadrature", "p1db", "ss_cold"),
     ("quadrature", "startup", 4, "quadrature", "startup", "tt"),
     ("quadrature", "feedthrough", 20, "quadrature", "feedthrough", "tt"),
     ("mismatch", "gain", 20, "mixer", "gain", "tt"),

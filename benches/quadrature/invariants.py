@@ -80,7 +80,7 @@ try:
     plot = raw.read_last_plot(run.path("invariants.raw"))
     time = plot["time"]
     outputs = {channel: plot[f"if_{channel}_p"] - plot[f"if_{channel}_n"] for channel in "iq"}
-    steps, compression_dbm = bursts.measure(time, levels, outputs)
+    steps, p1db = bursts.measure(time, levels, outputs)
 
     # Transconductor margins over the whole LO cycle
     gm_margins = {
@@ -135,7 +135,7 @@ print(
 )
 results = (
     ("bursts_run", len(steps), 0),
-    ("compression_dbm", compression_dbm, 3),
+    ("p1db_dbm", p1db, 3),
     ("gm_margin_cycle_mv", 1e3 * worst["gm"]["gm"], 2),
     ("quad_margin_mv", 1e3 * worst["quad"]["quad"], 2),
     ("quad_margin_level_dbm", worst["quad"]["level"], 2),

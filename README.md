@@ -49,11 +49,9 @@ Every figure in this section comes from one run of `bash .ci/run` on a clean clo
 
 The gain row has 1.84 dB of margin at ss_hot. The LO buffer's divider puts 0.116 V peak on the quad gates at tt and at ss_hot. Against the clean-clone run of commit b278c39 (a hash that doc/failures.md explains), the 13 µm divider shunt and the new v_locm level of the crossings section below raised the gain by 0.6 dB (ss_cold) to 1.1 dB (ss_hot). The saturation row's least margin, 11.2 mV at ss_cold, is set by the conducting quad device at the corner's compression point of −7.71 dBm, with the transconductors at 33.9 mV.
 
-The invariants bench runs one transient of 100 ns bursts at 2.42 GHz, a −30 dBm reference and then 1 dB steps from −14 dBm, until one step is past 1 dB of compression, and ends with one burst at the interpolated point. It measures the gain of each burst against the reference, so it finds the corner's own compression point, within 0.02 dB of the p1db bench. The saturation row takes the least margin of the transconductors and the conducting quad device over every burst. The least margin falls at the compression point at every corner.
+The invariants bench runs one transient of 100 ns bursts at 2.42 GHz, a −30 dBm reference and then 1 dB steps from −14 dBm, until one step is past 1 dB of compression, and ends with one burst at the interpolated point. It measures the gain of each burst against the reference, so it finds the corner's own compression point, and the p1db row takes its figure from that point. The saturation row takes the least margin of the transconductors and the conducting quad device over every burst. The least margin falls at the compression point at every corner.
 
 The iip3 figure is the worse of the two third-order products at the upper level of the highest pair of levels that qualifies. A pair qualifies when both products at its lower level stand at least 20 dB above a single tone's leak at that level, and when each product's slope between the two levels lies in 2.6 to 3.4. The first pair is −32 and −27 dBm per tone. While a pair is refused, the bench steps both tones down by 5 dB and reuses the level already run, down to a lower level of −47 dBm, and it fails if no pair qualifies. In this run the first pair qualified at every corner of every configuration.
-
-The p1db bench first runs the reference at −30 dBm and a staircase from −18 to −3 dBm in 3 dB steps, one transient in all. A second transient fills the first bracketing pair in the specification's 1 dB steps, and the point is interpolated between the two 1 dB steps that bracket 1 dB of compression. A staircase that never compresses by 1 dB fails, as does one already compressed by 1 dB at −18 dBm.
 
 The loop_gain figure is the largest of three states of the quad, the crossing and either switched state.
 
@@ -269,7 +267,7 @@ The model bench, benches/model.py, fits every parameter at the corner from runs 
 
 Holding x and y keeps the current division at the transconductor drains, since the held sources carry only the share that passes the quad. The node is averaged over the LO period because its conductance moves from 1.38 mS with the quad at its crossing to 1.0 mS with the quad switched. A first fit with the switched node alone put the model 0.45 dB above the transistors at tt.
 
-The bench prints the 17 parameters, then runs the gain bench's stimulus on the transistors and on the model and prints cg_transistor_db, cg_model_db and gain_error_db. Last it runs the model with the iip3 bench's tones and the p1db bench's levels and prints iip3_model_dbm and p1db_model_dbm. The model decks use reltol 1e-6, because the model's IM3 lines at −32 dBm per tone lie near the error that reltol 1e-4 allows on an output that sits near 0.6 V. With 1e-4 the low-side slope at tt came out 2.600. The bench stops if build/model/mixer.osdi is missing or older than model/mixer.va.
+The bench prints the 17 parameters, then runs the gain bench's stimulus on the transistors and on the model and prints cg_transistor_db, cg_model_db and gain_error_db. Last it runs the model with the iip3 bench's tones and a staircase of single tones and prints iip3_model_dbm and p1db_model_dbm. The model decks use reltol 1e-6, because the model's IM3 lines at −32 dBm per tone lie near the error that reltol 1e-4 allows on an output that sits near 0.6 V. With 1e-4 the low-side slope at tt came out 2.600. The bench stops if build/model/mixer.osdi is missing or older than model/mixer.va.
 
 These figures come from the model bench in the CI run of the Results section.
 
@@ -316,19 +314,18 @@ theta_deg counts only the lag of the gate drive behind the LO port. The held cor
 
 ## Benches
 
-Each bench instantiates `mixer` with real source impedances (50 Ω per side) and the 10 kΩ ∥ 1 pF load. Most are plain ngspice decks in benches/, and each post script in benches/post/ measures the raw file with the measure package. The iip3, p1db, loopgain, invariants, noise, resistive and model benches are commands in benches/ that write their decks at run time. The transient step is limited to 5 ps, and every window is 50 ns of whole periods, except the feedthrough bench's 10 ns of whole LO periods. The times are wall-clock times of `signoff sim signoff/mixer.toml BENCH --corner tt` on the extracted core, on one ngspice thread a run, while three or four other simulations shared the machine.
+Each bench instantiates `mixer` with real source impedances (50 Ω per side) and the 10 kΩ ∥ 1 pF load. Most are plain ngspice decks in benches/, and each post script in benches/post/ measures the raw file with the measure package. The iip3, loopgain, invariants, noise, resistive and model benches are commands in benches/ that write their decks at run time. The transient step is limited to 5 ps, and every window is 50 ns of whole periods, except the feedthrough bench's 10 ns of whole LO periods. The times are wall-clock times of `signoff sim signoff/mixer.toml BENCH --corner tt` on the extracted core, on one ngspice thread a run, while three or four other simulations shared the machine.
 
 | bench | rows | stimulus | time at tt, extracted |
 |---|---|---|---|
 | convert | converts_tt, converts | −30 dBm at 2.42 GHz | 31 s |
 | gain | gain | −30 dBm at 2.42 GHz | 32 s |
 | iip3 | iip3 | one transient: a tone at −32 dBm, the second tone joining at 300 ns, both raised to −27 dBm at 375 ns, windows from 250, 325 and 400 ns; a transient 5 dB lower for each pair refused | 158 s |
-| p1db | p1db | one transient of −30 dBm, then −18 to −3 dBm in 3 dB steps of 55 ns, and one of the two 1 dB levels inside the bracketing pair | 176 s (8 levels) |
 | power | power | LO only | 45 s |
 | loopgain | loop_gain | .ac with every injector gate broken and driven in antiphase, in three quad states | 3 s |
 | startup | settle | 10 µs ramp of vdd and ibias, LO started at the ramp's end, 0.3 µs after it | 98 s |
 | feedthrough | lo_feedthrough | LO only, 40 ns, 20 mismatch seeds | 112 s (20 seeds of 110 ns, in parallel) |
-| invariants | saturation, no_latch, sink_saturation | a −30 dBm reference burst, then 100 ns bursts in 1 dB steps from −14 dBm to the first step past 1 dB of compression, and one burst at the interpolated point | 375 s (6 bursts, schematic core) |
+| invariants | p1db, saturation, no_latch, sink_saturation | a −30 dBm reference burst, then 100 ns bursts in 1 dB steps from −14 dBm to the first step past 1 dB of compression, and one burst at the interpolated point | 375 s (6 bursts, schematic core) |
 | resistive | injection_advantage | the product and the resistive-load version side by side | 64 s |
 | noise | noise_figure | .noise with the quad frozen in two states, at 20 MHz and swept from 1 kHz to 100 MHz | 3 s |
 | model | model_gain, model_cg | block runs that fit the Verilog-A model, then the gain stimulus on the transistors and on the model | 227 s |
@@ -345,15 +342,14 @@ The measurement package, measure/, reads ngspice raw files (binary and ASCII) an
 
 ### Stepped benches
 
-The iip3, p1db, startup and feedthrough benches were shortened without a change of row or check. The table gives the wall-clock times at tt of `signoff sim signoff/mixer.toml BENCH --corner tt --out build/me/NAME` before and after, run one or two at a time on one ngspice thread each, while other simulations shared the machine (load average 4 to 6).
+The iip3, startup and feedthrough benches were shortened without a change of row or check. The table gives the wall-clock times at tt of `signoff sim signoff/mixer.toml BENCH --corner tt --out build/me/NAME` before and after, run one or two at a time on one ngspice thread each, while other simulations shared the machine (load average 4 to 6).
 
 | bench | before | after | what changed |
 |---|---|---|---|
 | iip3 | 234 s | 158 s | three transients of 300 ns became one of 450 ns |
-| p1db | 412 s | 176 s | twelve transients of 110 ns became one of 440 ns and one of 165 ns |
 | startup | 328 s | 98 s | the record after the ramp fell from 1.2 µs to 0.3 µs |
 
-Each stepped transient checks that every window holds its intended source level within 0.05 dB. After each change of the tones the iip3 bench waits 25 ns before its next window, and the p1db bench 4 ns after a 1 ns ramp. At tt the stepped iip3 bench gave +2.567 dBm against +2.589 dBm from three separate transients, with slopes of 3.109 and 3.090 against 3.151 and 3.077 and a leak margin of 34.72 dB against 34.45 dB. The p1db staircases gave −8.791 dBm against −8.777 dBm from separate transients, and their gains at the levels that both runs hold lay within 0.016 dB of each other.
+Each stepped transient checks that every window holds its intended source level within 0.05 dB. After each change of the tones the iip3 bench waits 25 ns before its next window. At tt the stepped iip3 bench gave +2.567 dBm against +2.589 dBm from three separate transients, with slopes of 3.109 and 3.090 against 3.151 and 3.077 and a leak margin of 34.72 dB against 34.45 dB.
 
 The startup post script fails if any quantity still drifts over the final 100 ns by more than a tenth of its 1% band, comparing the means of the two halves. In the 1.2 µs record at tt every quantity's mean over 10.2 to 10.3 µs lay within 0.0004% of its mean over 11.1 to 11.2 µs, and the settling times were the same. The shorter run at tt printed a final drift of −0.00039% and a settling time of 0.02 µs.
 

@@ -92,7 +92,7 @@ The gain stays within 3 dB of its 20 MHz value up to 141 MHz.
 
 ![Gain against input power](gain_vs_pin.png)
 
-The input 1 dB compression point of this sweep is −8.78 dBm, as the p1db row gives at tt.
+The input 1 dB compression point of this sweep is −8.78 dBm.
 
 ![IM3 against input power](im3_vs_pin.png)
 

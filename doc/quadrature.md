@@ -70,7 +70,7 @@ The overlap is taken at each gate's own half-way level, over every hand-over of 
 
 ### Benches
 
-The quadrature benches are in benches/quadrature/ and instantiate mixer_iq with both channels loaded by 10 kΩ ∥ 1 pF. The transient step is limited to 5 ps. To keep the run time down, the IIP3 and P1dB benches step their stimulus within a transient instead of running one transient a level, and each checks the source's level in every window against the level intended.
+The quadrature benches are in benches/quadrature/ and instantiate mixer_iq with both channels loaded by 10 kΩ ∥ 1 pF. The transient step is limited to 5 ps. To keep the run time down, the IIP3 bench steps its stimulus within a transient instead of running one transient a level, and checks the source's level in every window against the level intended. The P1dB is the compression point that the invariants bench finds on the worse channel.
 
 The iip3 bench is a command, benches/quadrature/iip3.py, and shares benches/two_tone.py with the mixer's. Its first pair is −30 and −25 dBm per tone, and while either channel refuses a pair it steps both tones down by 5 dB to a lower level of −45 dBm at the least, with one more transient a step. It prints the pair it used and fails if no pair qualifies. At tt, in `signoff sim signoff/quadrature.toml iip3 --corner tt`, the first pair qualified and gave +2.736 dBm, the figure of the deck it replaced.
 
@@ -78,27 +78,15 @@ The iip3 bench is a command, benches/quadrature/iip3.py, and shares benches/two_
 |---|---|---|---|
 | gain | gain_i, gain_q, power | −30 dBm at 2.42 GHz, 110 ns | 159 s |
 | iip3 | iip3 | one tone at −30 dBm, a second tone joining at 250 ns, both raised to −25 dBm at 325 ns, windows from 200, 275 and 350 ns, then 5 dB lower pairs while refused | 455 s |
-| p1db | p1db | one transient of −30 dBm, then −18 to −3 dBm in 3 dB steps of 55 ns, and one of the 1 dB levels inside each channel's bracketing pair | 405 s (before the change below) |
 | loopgain | loop_gain | .ac with each channel's injector gates broken and driven in antiphase, in five quad states | 3 s |
 | startup | settle | 10 µs ramp of vdd and ibias, LO started at the ramp's end, 0.3 µs after it | 313 s |
-| invariants | saturation, no_latch, sink_saturation | the mixer's burst staircase from −14 dBm to the worse channel's compression point | 1122 s at ss_hot, schematic, 9 bursts |
+| invariants | p1db, saturation, no_latch, sink_saturation | the mixer's burst staircase from −14 dBm to the worse channel's compression point | 1122 s at ss_hot, schematic, 9 bursts |
 
-The times are wall-clock times in the sign-off run, where up to eight of the configuration's runs shared the machine with other simulations. Four of the benches take longer than the 3 minutes that the plan allows a bench at one corner, because mixer_iq has twice the mixer's LO path and a second channel. `make test` runs this configuration after the mixer's, so CI grows by about the 15 minutes that the run took here.
+The times are wall-clock times in the sign-off run, where up to eight of the configuration's runs shared the machine with other simulations. Three of the benches take longer than the 3 minutes that the plan allows a bench at one corner, because mixer_iq has twice the mixer's LO path and a second channel. `make test` runs this configuration after the mixer's, so CI grows by about the 15 minutes that the run took here.
 
 The startup record was later cut from 0.35 µs to 0.3 µs after the ramp, and its post script now fails if any quantity still drifts over the final 100 ns by more than a tenth of its 1% band. `signoff sim signoff/quadrature.toml startup --corner tt` took 280 s before that change and 209 s after it, one or two runs at a time on a shared machine, and printed the same settling times, 0.08 µs in all. The iip3 command runs the same transient as the deck it replaced, and took 316 s at tt in such a run. The iip3 staircase was left as it is. Each is one transient whose windows start as soon as the LO's settling allows, and 98% of the iip3 run's time steps at tt were already shorter than the 5 ps limit, so a longer limit would save little.
 
 The gain bench's window starts at 60 ns while the quad gate level and v_locm still settle from the LO start, and it prints v_locm_drift_mv and v_gate_drift_mv across its window. In 310 ns runs of the gain stimulus (a copy of benches/quadrature/gain.sp run with `signoff sim`) the window from 60 ns read the gain 0.015 dB (I) and 0.012 dB (Q) above the window from 260 ns at tt, with drifts of −1.9 mV and −4.4 mV, and 0.020 and 0.024 dB above at ss_cold, with −2.4 mV and −6.1 mV. The I/Q gain error moved by 0.004 dB at ss_cold. The long run was not made at ss_hot or ff_cold. Against the 6 dB rows, which the worst channel meets by 2.25 dB, that is small, so the window stays at 60 ns.
-
-The p1db bench is a command, benches/quadrature/p1db.py, and shares benches/staircase.py with the mixer's. The mixer's README describes the staircase. Each channel finds its own first coarse level compressed by 1 dB, and the second transient fills every bracketing pair that a channel needs, one pair when I and Q share it. The bench prints each channel's point and the worse one as p1db_dbm, with v_locm_drift_mv, the largest v_locm drift across a window. It fails when either channel never compresses by 1 dB or is already compressed at −18 dBm, and when a window's source level is more than 0.05 dB from the level intended.
-
-The staged bench replaced one staircase of −30, −14, −11, −9, −8, −7 and −6 dBm in a single 440 ns transient. The staged one runs 605 ns in two transients, so it is slower. It is kept because it brackets every point in 1 dB steps and reaches from −18 to −3 dBm. The table gives CPU seconds of `signoff sim signoff/quadrature.toml p1db --corner C -j 1`, run two at a time under `/usr/bin/time -v` at a load average of 3 to 4, the runs before on commit 6d13d85.
-
-| corner | P1dB before | P1dB after | CPU before | CPU after |
-|---|---|---|---|---|
-| tt | −8.126 dBm (I) | −8.090 dBm (I) | 321 s | 484 s |
-| ss_cold | −8.461 dBm (I) | −8.449 dBm (I) | 230 s | 351 s |
-
-At ss_cold the old staircase interpolated the I channel between −9 and −8 dBm as the new one does, and the Q channel moved from −8.146 to −8.117 dBm.
 
 You can run every quadrature bench at tt with `make sim-quadrature`.
 
