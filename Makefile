@@ -60,7 +60,7 @@ layout:
 	$(PYTHON_EXE) layout/picture.py build/gds/core.gds doc/core.png 600
 
 # Configurations in order of their length, so that the longest start first
-LONGEST_FIRST := mismatch quadrature mixer crossings macro lo_quadrature core_iq core bias if_buffer lo_buffer
+LONGEST_FIRST := mismatch quadrature mixer crossings schematic macro lo_quadrature core_iq core bias if_buffer lo_buffer
 ORDERED := $(foreach name,$(LONGEST_FIRST),$(filter signoff/$(name).toml,$(CONFIGURATIONS))) $(filter-out $(LONGEST_FIRST:%=signoff/%.toml),$(CONFIGURATIONS))
 
 # Two configurations run side by side on five cores each, which keeps the

@@ -56,6 +56,7 @@ PLAN = [
     ("crossings", "iip3 but ff_cold_wcs", 3, "mixer", "iip3", "tt"),
     ("crossings", "iip3 at ff_cold_wcs", 1, "crossings", "iip3", "ff_cold_wcs"),
     ("crossings", "invariants", 4, "mixer", "invariants", "tt"),
+    ("schematic", "iip3", 7, "mixer", "iip3", "tt"),
     ("core", "gain", 4, "mixer", "gain", "tt"),
     ("macro", "gain", 4, "mixer", "gain", "tt"),
     ("macro", "feedthrough", 20, "mixer", "feedthrough", "tt"),
