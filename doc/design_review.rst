@@ -356,8 +356,8 @@ Review of the sign-off of commit 2bff54a
 ----------------------------------------
 
 A review of the sign-off of commit 2bff54a compared its documents and rows
-with the specification and reran cases that the rows leave out. M1 is its
-finding on the documents.
+with the specification and reran cases that the rows leave out. M1 and M2
+are its findings.
 
 .. list-table::
    :header-rows: 1
@@ -374,3 +374,9 @@ finding on the documents.
      - Overstates the design.
      - The README names each mismatch row's corner and the ss_cold failure.
      - None, no mismatch row runs at ss_cold.
+   * - M2
+     - On schematic transistors IIP3 missed -4 dBm at ff, 1.26 V, 85 C
+       and ff_cold_wcs, injectors carrying 0.5 to 0.6 of the core current.
+     - Fails a binding row.
+     - Replica gate on a tap to v_inj, vdd and vss.
+     - iip3_schematic in signoff/schematic.toml.

@@ -276,3 +276,24 @@ The clean-clone CI run of commit 0d41033 ran signoff/crossings.toml whole on the
 ## Stretch row: gain over a resistive load below 6 dB
 
 The stretch row asks for 6 dB of gain over a resistive-load version of equal current and sizes, at tt on the schematic. The resistive bench gave 3.98 dB in the clean-clone CI run of commit 0d41033, and 4.03 dB on the first circuit, the best figure so far. The advantage is 1/((1 − α)(1 − L)) for an injected share α and a loop gain L, so 6 dB needs (1 − α)(1 − L) near 0.5. Within the gain window at ss_cold that needs the transconductors near gm/ID 4.4, and their VDSAT does not fit the 1.14 V stack under the quad and the load. A larger injected share also compresses the IF nodes earlier, which the saturation and IIP3 rows above already limit. No design change aimed at this row has been tried, since the analysis shows it out of reach, and the row gates nothing. It stays printed as unmet in the README and the datasheet.
+
+## IIP3 below −4 dBm at the fast hot corners on schematic transistors
+
+The specification holds IIP3 at every corner on schematic transistors, while every IIP3 row ran the extracted core and no corner paired fast transistors with 85 °C at 1.26 V. signoff/schematic.toml added those corners. On commit 2bff54a, `signoff sim signoff/schematic.toml iip3 --corner C -j 1` gave −4.123 dBm at ff_hot_high (ff, 1.26 V, 85 °C, bcs), −4.810 dBm at ff_hot_high_wcs and −4.391 dBm at ff_cold_wcs, against −1.529 dBm at tt.
+
+Scratch transients of the schematic mixer with the LO running and no RF, 80 ns long and averaged over their last 50 ns, found the cause in the injection. The injectors carried 0.53 and 0.60 of a transconductor's current at the two fast hot corners and 0.50 at ff_cold_wcs, against 0.42 at tt and 0.29 at ss_cold, and each injector's VSD less its VDSAT was −3.8, −20.7 and +28.3 mV, against +48.3 mV at tt. Two terms spread the injection. The replica carried the sink's current less the gate networks' 72 µA, 35 µA of 107 µA at tt, so any change of the sink came threefold into the injection. And the replica's gate sat on its drain while each injector's gate sits k·(VSG − VRL) above v_inj, so the injector carried 7.7 times the replica's current at ss_cold and 11.1 times at ff_hot_high.
+
+Each attempt below edited cells/bias.spice in a copy of the tree. Its IIP3 figures come from `signoff sim` of the iip3 bench on schematic transistors, and its saturation figures from the invariants bench on the extracted core.
+
+| attempt | ff_hot_high | ff_hot_high_wcs | ff_cold_wcs | saturation at ss_hot | saturation at ff_hot_low |
+|---|---|---|---|---|---|
+| as found | −4.123 dBm | −4.810 dBm | −4.391 dBm | 38.1 mV | 51.8 mV |
+| replica three times wider, sink 170 µA | −3.327 dBm | −4.255 dBm | −1.858 dBm | not run | not run |
+| 75 µm replica, its gate on a divider to a level below vdd | −2.568 dBm | −3.374 dBm | −1.859 dBm | 17.5 mV | 8.7 mV |
+| 75 µm replica, its gate on a tap to v_inj, vdd and vss | −2.383 dBm | −2.904 dBm | −1.381 dBm | 59.4 mV | 19.1 mV |
+
+The first attempt widened the replica to 37.5 µm and raised the sink, so that the networks' current was a smaller part of it. It left ff_hot_high_wcs short.
+
+The second gave the replica a copy of the gate network. Its gate sat on a divider of 4 RB to v_inj and 4 RC to a level that an 83 µm rppd from vdd held about 0.21 V below vdd, so the replica saw an injector's offset, and the current ratio stayed within 4% over the corners. Every fast corner then met the row, but the hot corners at 1.14 V now compressed later, at −10.53 dBm at ss_hot against −11.10 dBm, and the conducting quad device kept 17.5 mV there and 8.7 mV at ff_hot_low. The 20 mismatch seeds at ss_hot had taken 15.7 mV from its margin, so this design was dropped.
+
+The two hot corners differ in supply alone, so the third attempt made the injection fall as the supply rises. The replica's gate sits on a tap of three resistors, 19.6 µm to v_inj, 60 µm to vdd and 134 µm to vss. Its return to vss takes about 12 mV of VSG from the injectors for each 0.1 V of supply, and the tap follows VSG less than an injector's gate does, which adds injection at the slow corners. Injection rose at ss_cold and ss_hot and fell at the fast corners, so the slow corners compress earlier with the quad further from its edge. The table's last row ran with a 63 µm top resistor and a 32 µm source of the Widlar share. The kept design has a 60 µm top resistor and a 30 µm source in six 5 µm fingers, which together carry slightly less injection.
