@@ -16,7 +16,7 @@ orrinjectmixer is a double-balanced active receive mixer for a 2.4 GHz CW and FM
 
 ## Results
 
-Every figure in this section comes from one run of `bash .ci/run` on a clean clone of commit 0d41033, with an empty HOME, on 8 cores, unless a paragraph names another run. The run took 55 min 27 s and passed. The core (rf_gm, quad and if_load) is drawn and extracted (capacitance only, fingers merged as the Layout section describes, with the kit's gate-to-contact estimate kept). The bias, lo_buffer and if_buffer blocks are schematics with junction areas and estimated wire loads, so signoff labels the mixer's rows "met on the schematic". The typical corner is tt, 1.2 V, 27 °C. The worst corner is the worst of tt, ss_cold (1.14 V, −20 °C, wcs), ss_hot (1.14 V, 85 °C, wcs) and ff_cold (1.26 V, −20 °C, bcs). doc/datasheet.md gives the same figures as a user of the IP reads them.
+Every figure in this section comes from one run of `bash .ci/run` on a clean clone of commit 99a31d7, with an empty HOME, on 8 cores, unless a paragraph names another run. The run took 86 min (5159 s) and passed. The core (rf_gm, quad and if_load) is drawn and extracted (capacitance only, fingers merged as the Layout section describes, with the kit's gate-to-contact estimate kept). The bias, lo_buffer and if_buffer blocks are schematics with junction areas and estimated wire loads, so signoff labels the mixer's rows "met on the schematic". The typical corner is tt, 1.2 V, 27 °C. The worst corner is the worst of tt, ss_cold (1.14 V, −20 °C, wcs), ss_hot (1.14 V, 85 °C, wcs) and ff_cold (1.26 V, −20 °C, bcs). doc/datasheet.md gives the same figures as a user of the IP reads them.
 
 | configuration | verdict |
 |---|---|
@@ -25,29 +25,30 @@ Every figure in this section comes from one run of `bash .ci/run` on a clean clo
 | signoff/mismatch.toml | SIGNOFF PASS |
 | signoff/crossings.toml | SIGNOFF PASS |
 | signoff/quadrature.toml | SIGNOFF PASS |
+| signoff/schematic.toml | SIGNOFF PASS |
 | signoff/macro.toml, bias.toml, if_buffer.toml, lo_buffer.toml, core_iq.toml, lo_quadrature.toml | SIGNOFF OPEN, every row met on the schematic and listed as not drawn |
 
 ### Mixer, extracted core (signoff/mixer.toml)
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
-| converts_tt, converts: IF line over every other line, 1 to 200 MHz | ≥ 40 dB | 70.2 dB | 66.0 dB | ss_cold |
-| gain: conversion gain at −30 dBm | ≥ 6 dB | 8.45 dB | 7.84 dB | ss_hot |
-| iip3: two tones at 2.44 and 2.46 GHz | ≥ −4 dBm | −1.10 dBm | −1.49 dBm | ss_hot |
-| p1db: input 1-dB compression | ≥ −14 dBm | −10.92 dBm | −11.23 dBm | ff_cold |
-| power: supply power, LO buffer included | ≤ 12 mW | 5.87 mW | (tt only) | |
-| loop_gain: differential loop gain of the injection pair | < 0.8 | 0.243 | 0.246 | ff_cold |
+| converts_tt, converts: IF line over every other line, 1 to 200 MHz | ≥ 40 dB | 69.7 dB | 65.7 dB | ss_cold |
+| gain: conversion gain at −30 dBm | ≥ 6 dB | 8.43 dB | 7.76 dB | ss_hot |
+| iip3: two tones at 2.44 and 2.46 GHz | ≥ −4 dBm | −1.45 dBm | −2.33 dBm | ss_hot |
+| p1db: input 1-dB compression, found by the invariants bench | ≥ −14 dBm | −10.87 dBm | −11.39 dBm | ss_hot |
+| power: supply power, LO buffer included | ≤ 12 mW | 6.06 mW | (tt only) | |
+| loop_gain: differential loop gain of the injection pair | < 0.8 | 0.246 | 0.248 | ss_hot |
 | settle: bias settled after a 10 µs supply ramp | ≤ 1 µs | 0.04 µs | 0.04 µs | tt, ss_cold, ff_cold |
-| lo_feedthrough: LO line at the IF, worst of 20 seeds | ≤ −40 dBc | −59.3 dBc | (tt only) | |
-| saturation: least VDS − VDSAT from −14 dBm up to the corner's compression point | ≥ 0 mV | 99.3 mV | 11.2 mV | ss_cold |
+| lo_feedthrough: LO line at the IF, worst of 20 seeds | ≤ −40 dBc | −56.1 dBc | (tt only) | |
+| saturation: least VDS − VDSAT from −14 dBm up to the corner's compression point | ≥ 0 mV | 99.0 mV | 55.4 mV | ss_hot |
 | no_latch: IF DC shift 100 ns after each of the same bursts | ≤ 5 mV | 0.000 mV | 0.000 mV | every corner |
-| sink_saturation (project's own): least VDS − VDSAT of the follower sinks over the same bursts | ≥ 0 mV | 285.9 mV | 90.4 mV | ss_cold |
-| model_gain: Verilog-A model against the transistors | ≤ 0.5 dB | 0.362 dB | 0.362 dB | tt |
-| model_cg (project's own): conversion gain of the fitted model | ≥ 6 dB | 8.81 dB | 8.17 dB | ss_hot |
-| injection_advantage (stretch): gain over a resistive load, schematic | ≥ 6 dB | 3.98 dB, unmet | (tt only) | |
-| noise_figure (stretch): DSB NF at 20 MHz, a .noise estimate | ≤ 15 dB | 13.7 dB | (tt only) | |
+| sink_saturation (project's own): least VDS − VDSAT of the follower sinks over the same bursts | ≥ 0 mV | 285.7 mV | 198.5 mV | ss_cold |
+| model_gain: Verilog-A model against the transistors | ≤ 0.5 dB | 0.365 dB | 0.365 dB | tt |
+| model_cg (project's own): conversion gain of the fitted model | ≥ 6 dB | 8.80 dB | 8.10 dB | ss_hot |
+| injection_advantage (stretch): gain over a resistive load, schematic | ≥ 6 dB | 3.96 dB, unmet | (tt only) | |
+| noise_figure (stretch): DSB NF at 20 MHz, a .noise estimate | ≤ 15 dB | 13.8 dB | (tt only) | |
 
-The gain row has 1.84 dB of margin at ss_hot. The LO buffer's divider puts 0.116 V peak on the quad gates at tt and at ss_hot. Against the clean-clone run of commit b278c39 (a hash that doc/failures.md explains), the 13 µm divider shunt and the new v_locm level of the crossings section below raised the gain by 0.6 dB (ss_cold) to 1.1 dB (ss_hot). The saturation row's least margin, 11.2 mV at ss_cold, is set by the conducting quad device at the corner's compression point of −7.71 dBm, with the transconductors at 33.9 mV.
+The gain row has 1.76 dB of margin at ss_hot. The LO buffer's divider puts 0.116 V peak on the quad gates at tt and at ss_hot. Against the clean-clone run of commit b278c39 (a hash that doc/failures.md explains), the 13 µm divider shunt and the new v_locm level of the crossings section below raised the gain by 0.6 dB (ss_cold) to 1.1 dB (ss_hot). The saturation row's least margin, 55.4 mV at ss_hot, is set by the conducting quad device at the corner's compression point of −11.39 dBm, with the transconductors at 135.8 mV. At ss_cold the transconductors keep 80.1 mV and the quad 128.7 mV at −10.39 dBm.
 
 The invariants bench runs one transient of 100 ns bursts at 2.42 GHz, a −30 dBm reference and then 1 dB steps from −14 dBm, until one step is past 1 dB of compression, and ends with one burst at the interpolated point. It measures the gain of each burst against the reference, so it finds the corner's own compression point, and the p1db row takes its figure from that point. The saturation row takes the least margin of the transconductors and the conducting quad device over every burst. The least margin falls at the compression point at every corner.
 
@@ -55,42 +56,52 @@ The iip3 figure is the worse of the two third-order products at the upper level 
 
 The loop_gain figure is the largest of three states of the quad, the crossing and either switched state.
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis. The quad is frozen once switched and once at its crossing. The noise bench gave an NF of 36.9 dB at 1 kHz and 18.6 dB at 100 kHz, and a 1/f corner of 244 kHz at tt. The injectors set most of it, as the datasheet's Noise section describes.
+The noise figure is an estimate, because ngspice has no periodic noise analysis. The quad is frozen once switched and once at its crossing. The noise bench gave an NF of 37.0 dB at 1 kHz and 18.7 dB at 100 kHz, and a 1/f corner of 246 kHz at tt. The injectors set most of it, as the datasheet's Noise section describes.
 
 The injection_advantage row is a stretch row and is unmet. Reaching 6 dB needs the transconductors near gm/ID 4.4, whose VDSAT does not fit the 1.14 V stack.
 
 ### Drawn core (signoff/core.toml)
 
-DRC found no violation in the kit's deck, LVS matched, and both planted faults were caught. The core_gain row gave 8.45 dB at tt, 8.45 dB at ss_cold, 7.84 dB at ss_hot and 8.60 dB at ff_cold. Its bench runs the whole mixer, and the gain deck takes bias, lo_buffer and if_buffer from cells/ as schematics. The area is 16,302 µm².
+DRC found no violation in the kit's deck, LVS matched, and both planted faults were caught. The core_gain row gave 8.43 dB at tt, 8.60 dB at ss_cold, 7.76 dB at ss_hot and 8.61 dB at ff_cold. Its bench runs the whole mixer, and the gain deck takes bias, lo_buffer and if_buffer from cells/ as schematics. The area is 16,302 µm².
 
 ### Mismatch (signoff/mismatch.toml)
 
-Twenty fixed seeds ran on the extracted core, for the gain and saturation rows at ss_hot and for the loop gain at ff_cold. Every seed met the specification's limit. At ss_cold, where the nominal saturation margin is least, the conducting quad device fails saturation near the compression point under mismatch, and no mismatch row runs there.
+Twenty fixed seeds ran on the extracted core, for the gain and saturation rows at ss_hot, where the nominal saturation margin is now least, and for the loop gain at ff_cold. Every seed met the specification's limit. No mismatch row runs at ss_cold. On the bias of commit 2bff54a, whose margin was least at ss_cold, the conducting quad device failed saturation there near the compression point under mismatch, and no mismatch run has been made at ss_cold on the present bias.
 
 | row | limit | corner | least | greatest |
 |---|---|---|---|---|
-| gain_mismatch | ≥ 6 dB | ss_hot | 7.55 dB | 8.22 dB |
-| gain_sigma (stretch) | ≤ 0.54 dB | ss_hot | 0.16 dB | |
-| saturation_mismatch, from −14 dBm up to each seed's compression point | ≥ 0 mV | ss_hot | 22.4 mV | 52.0 mV |
-| loop_gain_mismatch | < 0.8 | ff_cold | 0.227 | 0.263 |
+| gain_mismatch | ≥ 6 dB | ss_hot | 7.39 dB | 8.12 dB |
+| gain_sigma (stretch) | ≤ 0.54 dB | ss_hot | 0.19 dB | |
+| saturation_mismatch, from −14 dBm up to each seed's compression point | ≥ 0 mV | ss_hot | 35.2 mV | 69.3 mV |
+| loop_gain_mismatch | < 0.8 | ff_cold | 0.230 | 0.253 |
 
-The 20 seeds at ss_hot keep at least 22.4 mV, against 38.1 mV without mismatch. On the earlier bias of commit 9eb2479, `signoff run -j 3 signoff/mismatch.toml` on a clean clone gave 82.2 to 107.2 mV. The higher v_locm at hot, which restored the crossings' gain, moved that margin from the transconductors to the quad.
+The 20 seeds at ss_hot keep at least 35.2 mV, against 55.4 mV without mismatch, and the conducting quad device sets the margin in every seed.
 
 ### Crossings (signoff/crossings.toml)
 
 | row | limit | ss_hot_bcs | ss_cold_bcs | ff_hot_low | ff_cold_wcs |
 |---|---|---|---|---|---|
-| gain_crossings | ≥ 6 dB | 6.31 dB | 7.15 dB | 6.36 dB | 9.66 dB |
-| saturation_crossings | ≥ 0 mV | 45.3 mV | 14.7 mV | 51.8 mV | 161.9 mV |
-| iip3_crossings | ≥ −4 dBm | −0.35 dBm | +2.49 dBm | −2.85 dBm | −3.64 dBm |
+| gain_crossings | ≥ 6 dB | 6.27 dB | 7.42 dB | 6.59 dB | 9.79 dB |
+| saturation_crossings | ≥ 0 mV | 75.6 mV | 58.5 mV | 15.9 mV | 122.3 mV |
+| iip3_crossings | ≥ −4 dBm | −1.51 dBm | +0.33 dBm | −2.03 dBm | −0.73 dBm |
 
-The bcs capacitor corner shrinks every cap_cmim of the LO divider while the quad's gate capacitance stays, so the swing at the quad gates falls at ss_hot_bcs and ff_hot_low. With the divider's 16 µm shunt the gain there had fallen to 4.78 dB and 5.10 dB in the clean-clone run of commit b278c39. The shunt is now 13 µm, and the gates swing 0.101 V peak at ff_hot_low and 0.105 V at ss_hot_bcs. The v_locm level carries the Widlar current less a plain copy of ibias, so v_locm no longer falls with bcs resistors at the cold slow corner, and half of the injection sink's current is a plain copy of ibias (doc/failures.md). Both hot crossings keep about 0.3 dB of gain margin. ff_cold_wcs compresses at −13.54 dBm, within 0.5 dB of the invariants bench's first burst.
+The bcs capacitor corner shrinks every cap_cmim of the LO divider while the quad's gate capacitance stays, so the swing at the quad gates falls at ss_hot_bcs and ff_hot_low. With the divider's 16 µm shunt the gain there had fallen to 4.78 dB and 5.10 dB in the clean-clone run of commit b278c39. The shunt is now 13 µm, and the gates swing 0.101 V peak at ff_hot_low and 0.105 V at ss_hot_bcs. The v_locm level carries the Widlar current less a plain copy of ibias, so v_locm no longer falls with bcs resistors at the cold slow corner, and a quarter of the injection sink's current is a plain copy of ibias (doc/failures.md). ss_hot_bcs keeps 0.27 dB of gain margin on the merged netlist. With the extracted fingers kept apart (build/extracted/core.spice in place of the merged netlist, one `signoff sim` gain run a corner) it gave 6.018 dB, and ff_hot_low 6.380 dB, so ss_hot_bcs keeps only 0.02 dB there. At ff_hot_low the conducting quad device keeps 15.9 mV at the compression point of −10.89 dBm.
 
 ff_hot_low is ff at 85 °C and 1.14 V with bcs resistors, and ff_cold_wcs is ff at −20 °C and 1.26 V with wcs resistors. doc/crossings.md holds every bench at the four crossings from `make crossings`, on an earlier circuit.
 
+### Schematic transistors (signoff/schematic.toml)
+
+The specification holds IIP3 at every corner on schematic transistors. This configuration runs the iip3 bench on the whole mixer as schematics, the core included, at the four locked corners and at the fast corners where the injectors have the least headroom. ff_hot_high is ff at 85 °C and 1.26 V with bcs passives, and ff_hot_high_wcs the same with wcs passives. The core's schematic has junction areas but no wire loads.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot_high | ff_hot_high_wcs | ff_cold_wcs |
+|---|---|---|---|---|---|---|---|---|
+| iip3_schematic | ≥ −4 dBm | −1.89 dBm | −1.05 dBm | −2.85 dBm | −0.59 dBm | −2.21 dBm | −2.76 dBm | −1.36 dBm |
+
+Every corner qualified on its first pair, with slopes of 2.95 to 3.18. The injection replica's gate sits on a tap to v_inj, vdd and vss, which takes injection away at the fast corners and at a high supply, so the injector on the rising node keeps its VSD there. With the replica on its drain the three fast corners gave −4.12, −4.81 and −4.39 dBm (doc/failures.md).
+
 ### Blocks not drawn yet
 
-The specification locks a gain row for the bias generator, the LO buffer, the IF buffer and the whole macro drawn, and for the quadrature core and its LO path drawn. Each has a configuration that runs its rows on the schematic, and each row stands in signoff/pending until its block is drawn. In this run every one of them was met on the schematic, with the least gain 7.84 dB (bias, lo_buffer and if_buffer, which run the extracted core), 8.75 dB (macro, whole schematic) and 8.80 dB (core_iq and lo_quadrature). macro_lo_feedthrough gave −56.1 dBc at the worst of 20 seeds.
+The specification locks a gain row for the bias generator, the LO buffer, the IF buffer and the whole macro drawn, and for the quadrature core and its LO path drawn. Each has a configuration that runs its rows on the schematic, and each row stands in signoff/pending until its block is drawn. In this run every one of them was met on the schematic, with the least gain 7.76 dB (bias, lo_buffer and if_buffer, which run the extracted core), 8.67 dB (macro, whole schematic) and 8.56 dB (core_iq and lo_quadrature). macro_lo_feedthrough gave −56.5 dBc at the worst of 20 seeds.
 
 ### Quadrature version (signoff/quadrature.toml)
 
@@ -98,24 +109,24 @@ The quadrature version shares the transconductors between an I and a Q quad, eac
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
-| gain_i: I channel conversion gain at −30 dBm | ≥ 6 dB | 9.47 dB | 8.95 dB | ss_hot |
-| gain_q: Q channel conversion gain at −30 dBm | ≥ 6 dB | 9.47 dB | 8.80 dB | ss_hot |
-| iip3: worse channel and side | ≥ −4 dBm | −2.86 dBm | −3.64 dBm | ff_cold |
-| p1db: worse channel | ≥ −14 dBm | −12.30 dBm | −12.69 dBm | ff_cold |
-| power: LO path included | ≤ 12 mW | 11.24 mW | (tt only) | |
-| loop_gain: largest over five quad states and both channels | < 0.8 | 0.280 | 0.284 | ss_hot |
+| gain_i: I channel conversion gain at −30 dBm | ≥ 6 dB | 9.38 dB | 8.73 dB | ss_hot |
+| gain_q: Q channel conversion gain at −30 dBm | ≥ 6 dB | 9.38 dB | 8.56 dB | ss_hot |
+| iip3: worse channel and side | ≥ −4 dBm | −3.64 dBm | −3.76 dBm | ss_hot |
+| p1db: worse channel, found by the invariants bench | ≥ −14 dBm | −12.35 dBm | −12.62 dBm | ss_hot |
+| power: LO path included | ≤ 12 mW | 11.45 mW | (tt only) | |
+| loop_gain: largest over five quad states and both channels | < 0.8 | 0.288 | 0.297 | ss_hot |
 | settle: after a 10 µs supply ramp | ≤ 1 µs | 0.08 µs | 0.10 µs | ss_cold |
-| lo_feedthrough: either channel, worst of 20 seeds | ≤ −40 dBc | −58.3 dBc | (tt only) | |
-| saturation: from −14 dBm up to the corner's compression point | ≥ 0 mV | 135.1 mV | 27.9 mV | ss_cold |
+| lo_feedthrough: either channel, worst of 20 seeds | ≤ −40 dBc | −57.5 dBc | (tt only) | |
+| saturation: from −14 dBm up to the corner's compression point | ≥ 0 mV | 137.3 mV | 90.5 mV | ss_cold |
 | no_latch: IF DC shift after each of the same bursts | ≤ 5 mV | 0.000 mV | 0.000 mV | every corner |
-| sink_saturation (project's own) | ≥ 0 mV | 309.2 mV | 109.0 mV | ss_cold |
+| sink_saturation (project's own) | ≥ 0 mV | 320.2 mV | 241.6 mV | ss_cold |
 
 | printed figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| compression found by the invariants bench | −12.19 dBm | −8.62 dBm | −12.36 dBm | −12.61 dBm |
-| I/Q gain error | 0.000 dB | 0.255 dB | 0.148 dB | 0.093 dB |
-| I/Q phase error, from 90° | 0.028° | 0.321° | 0.201° | 0.080° |
-| least overlap of adjacent LO phases | 9.3 ps | 21.8 ps | 14.0 ps | 7.2 ps |
+| compression found by the invariants bench | −12.35 dBm | −12.14 dBm | −12.62 dBm | −11.76 dBm |
+| I/Q gain error | 0.000 dB | 0.284 dB | 0.170 dB | 0.092 dB |
+| I/Q phase error, from 90° | 0.031° | 0.298° | 0.181° | 0.081° |
+| least overlap of adjacent LO phases | 9.2 ps | 21.8 ps | 14.0 ps | 7.2 ps |
 
 ## Ports
 
@@ -123,7 +134,7 @@ The quadrature version shares the transconductors between an I and a Q quad, eac
 |---|---|---|---|
 | rf_p, rf_n | in | AC-coupled inside | from a 100 Ω differential source |
 | lo_p, lo_n | in | AC-coupled inside | 2.40 GHz, 0 dBm available from 100 Ω differential |
-| if_p, if_n | out | DC 0.62 V at tt | into 10 kΩ ∥ 1 pF differential |
+| if_p, if_n | out | DC 0.63 V at tt | into 10 kΩ ∥ 1 pF differential |
 | ibias | in | 50 µA sunk to vss | 0.64 V at the pin at tt |
 | vdd, vss | supply | 1.14 to 1.26 V | −20 to 85 °C |
 
@@ -157,27 +168,27 @@ make sim-quadrature  # every bench of the quadrature version at tt
 | quad | cells/quad.spice | four NMOS switches, 120 µm at L 0.13 µm |
 | if_load | cells/if_load.spice | 0.44 kΩ rppd loads, 225/0.5 µm PMOS injectors, RB 1.35 kΩ and RC 7.6 kΩ gate networks (k = 0.15), anti-parallel NMOS limiters, 0.43 pF cap_cmim across x-y |
 | lo_buffer | cells/lo_buffer.spice | per phase a cap_cmim coupler, a self-biased inverter, two tapered inverters and a cap_cmim divider onto the quad gates, biased from v_locm |
-| bias | cells/bias.spice | Widlar copy of ibias for the core current, a vb_rf reference of eight transconductor fingers (24:8), a v_inj replica with a long-channel sink, a v_locm replica on an rppd level, a vb_sf replica |
+| bias | cells/bias.spice | Widlar copy of ibias for the core current, a vb_rf reference of eight transconductor fingers (24:8), a v_inj replica of a third of an injector with its gate on a resistor tap and a long-channel sink, a v_locm replica on an rppd level, a vb_sf replica |
 | if_buffer | cells/if_buffer.spice | NMOS source followers of 216/0.5 µm with 144/1 µm NMOS sinks |
 | core | cells/core.spice | rf_gm, quad and if_load, the drawn cell |
 | mixer | cells/mixer.spice | the top level |
 
-Each device is sized from the gm/ID tables in sizing/tables/, which sizing/gmid.py sweeps from the kit's models. The table below sets the first-cut targets of the plan against where the circuit with the 120 µm quad landed at tt, from `signoff sim --schematic` runs of the gain, loopgain, power and noise benches.
+Each device is sized from the gm/ID tables in sizing/tables/, which sizing/gmid.py sweeps from the kit's models. The table below sets the first-cut targets of the plan against where the circuit landed at tt, from the gain, loopgain, power and noise benches on the extracted core in the CI run of the Results section.
 
 | quantity | first-cut target | landed at tt |
 |---|---|---|
-| injector current | 0.19 mA | 0.311 mA |
-| injector gm/ID | 15 | 12.4 |
-| VRL | 0.24 V | 0.217 V |
-| loop gain L, quad at the crossing | 0.15 | 0.165 |
-| node gain Gnode | 2.6 to 2.8 | 3.15 |
-| LO peak at the quad gates | 0.20 V | 0.116 V (extracted core, gain bench) |
-| supply power | 6.0 mW | 5.82 mW |
-| DSB noise figure estimate | 13 dB | 13.5 dB |
+| injector current | 0.19 mA | 0.343 mA |
+| injector gm/ID | 15 | 11.9 |
+| VRL | 0.24 V | 0.213 V |
+| loop gain L, quad at the crossing | 0.15 | 0.169 |
+| node gain Gnode | 2.6 to 2.8 | 3.13 |
+| LO peak at the quad gates | 0.20 V | 0.116 V |
+| supply power | 6.0 mW | 6.06 mW |
+| DSB noise figure estimate | 13 dB | 13.8 dB |
 
-Gnode is above the plan's aim because the crossings at 85 °C with bcs resistors set the floor of the gain window (C1 in doc/design_review.rst). At the locked corners it spans 2.94 (ss_hot) to 3.21 (ss_cold), and VRL spans 0.200 V (ff_cold) to 0.235 V (ss_cold), within the plan's ±40 mV, so v_inj needs no servo.
+Gnode is above the plan's aim because the crossings at 85 °C with bcs resistors set the floor of the gain window (C1 in doc/design_review.rst). At the locked corners it spans 2.95 (ss_hot) to 3.18 (ss_cold), and VRL spans 0.192 V (ss_cold) to 0.221 V (ss_hot), within the plan's ±40 mV, so v_inj needs no servo.
 
-The bias references are built for matching. The transconductor reference is eight fingers of the transconductor's own 1 µm finger, the v_inj sink a long-channel mirror of equal shares of a plain copy of ibias and of the Widlar current, and the v_locm and vb_sf replicas are twice their first size. The v_locm level is an rppd that carries the Widlar current less a plain copy of ibias, so v_locm stays within 8 mV between wcs and bcs resistors at the cold slow corner. The LO peak at the quad gates is 0.12 V at tt rather than the plan's 0.20 V. The 120 µm quad switches at that swing, since its overdrive at full current is 0.07 V, and the low gate level keeps the conducting device saturated up to compression. The injectors carry 0.41 of the core current at tt rather than the plan's quarter, which lowers VRL and lifts the IF nodes. doc/failures.md records each step.
+The bias references are built for matching. The transconductor reference is eight fingers of the transconductor's own 1 µm finger, the v_inj sink a long-channel mirror of a plain copy of ibias and three times as much of the Widlar current, and the v_locm and vb_sf replicas are twice their first size. The v_locm level is an rppd that carries the Widlar current less a plain copy of ibias, so v_locm stays within 8 mV between wcs and bcs resistors at the cold slow corner. The LO peak at the quad gates is 0.12 V at tt rather than the plan's 0.20 V. The 120 µm quad switches at that swing, since its overdrive at full current is 0.07 V, and the low gate level keeps the conducting device saturated up to compression. The injectors carry 0.44 of the core current at tt rather than the plan's quarter, which lowers VRL and lifts the IF nodes (a scratch transient of the schematic mixer with the LO running, averaged over 50 ns and not kept in the project). doc/failures.md records each step.
 
 ## Layout
 
@@ -217,7 +228,7 @@ On the layout of commit b67491a, which placed px and nx left of the axis and py 
 
 The quad's placement follows SIZES["switch"] in layout/core.py, so a wider switch needs only a change of that entry and of cells/quad.spice. Any even finger count from 16 up is drawn, with fingers of at least 1.94 µm, and the script stops on any other. The substrate ring, the gate feeds and the couplers move out with the quad's width, while the x and y trunks stay 9.95 µm from the axis. `make layout` followed by DRC, LVS and `make rules` passed on copies with 100 µm in 50 fingers and 120 µm in 60 fingers, at 15,177 and 16,302 µm². With the injectors and loads of this layout, the copy with 120 µm in 60 fingers passed `signoff run signoff/core.toml --only drc,lvs` and `make rules` again.
 
-The clean-clone run of commit 0d41033 gave these results for the core, and signoff/core.toml ended SIGNOFF PASS with both planted faults caught.
+In the clean-clone run of commit 99a31d7 signoff/core.toml ended SIGNOFF PASS with both planted faults caught. The layout has not changed since commit 0d41033, whose clean-clone run gave the DRC, LVS and extraction figures below, and the gains come from the run of commit 99a31d7.
 
 | check | result |
 |---|---|
@@ -225,7 +236,7 @@ The clean-clone run of commit 0d41033 gave these results for the core, and signo
 | LVS, Magic and netgen | 21 devices and 10 ports match |
 | extracted core | 396 MOS fingers, 10 of them dummies on vdd, 19 rppd and cap_cmim devices, 141 capacitors, 457 fF of wiring |
 | area | 147.8 × 110.3 µm, 16,302 µm² |
-| core_gain at tt, ss_cold, ss_hot, ff_cold | 8.45, 8.45, 7.84, 8.60 dB |
+| core_gain at tt, ss_cold, ss_hot, ff_cold | 8.43, 8.60, 7.76, 8.61 dB |
 
 Magic writes one MOS instance a finger. One gain run at ss_cold on that netlist (`signoff sim signoff/core.toml gain --corner ss_cold`), made before the bias and the LO divider reached their present sizes, took 131 s and gave 8.28 dB, against 22 s for the schematic at tt, on a machine shared with other simulations. `make layout` therefore also writes build/layout/core_merged.spice with layout/merge.py. It merges each device's parallel fingers into one instance with ng and the summed junction areas and perimeters, and keeps every capacitor that Magic extracted. signoff/core.toml names it as the core's extracted netlist, and the same run on it took 23 s. The merged netlist gives 0.34 dB more gain and a larger LO swing at the quad gates, 0.217 V against 0.193 V. The design review expects the kit's fixed gate fringe, counted once a finger, to load each quad gate node by about 46 fF, but no run has separated that cause.
 
@@ -273,38 +284,38 @@ These figures come from the model bench in the CI run of the Results section.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| r_in (kΩ) | 5.01 | 5.36 | 5.48 | 4.58 |
-| c_in (fF) | 49.8 | 49.6 | 48.9 | 50.9 |
-| r_lo (kΩ) | 5.53 | 9.06 | 7.24 | 4.72 |
+| r_in (kΩ) | 5.06 | 5.38 | 5.51 | 4.65 |
+| c_in (fF) | 65.5 | 65.5 | 64.5 | 66.8 |
+| r_lo (kΩ) | 5.54 | 9.06 | 7.26 | 4.72 |
 | c_lo (fF) | 17.1 | 13.8 | 14.6 | 19.9 |
-| g_c (mS) | 5.95 | 7.11 | 5.54 | 6.36 |
-| v_3 (V) | 1.46 | 1.40 | 0.84 | 7.47 |
-| v_sw (mV) | 42.6 | 654 | 159 | 26.2 |
-| theta_deg | 115.3 | 153.6 | 149.4 | 88.4 |
-| theta_rf_deg | 13.6 | 17.0 | 13.5 | 12.7 |
-| r_eff (Ω) | 968 | 1018 | 1046 | 885 |
-| c_if (pF) | 0.739 | 0.732 | 0.771 | 0.715 |
-| v_lim (V) | 1.16 | 1.22 | 1.22 | 1.12 |
-| v_5 (V) | 1.06 | 1e6, no term | 0.92 | 1.03 |
-| a_sf | 0.801 | 0.814 | 0.789 | 0.817 |
-| r_out (Ω) | 177 | 212 | 195 | 158 |
-| v_if_dc (V) | 0.374 | 0.269 | 0.291 | 0.462 |
-| cg_transistor_db | 8.73 | 8.42 | 8.53 | 8.74 |
-| cg_model_db | 8.90 | 8.57 | 8.68 | 8.91 |
-| gain_error_db | 0.165 | 0.149 | 0.147 | 0.166 |
-| iip3_model_dbm | +2.49 | +3.32 | +1.72 | +2.86 |
-| p1db_model_dbm | −8.54 | −5.75 | −9.44 | −8.36 |
+| g_c (mS) | 5.64 | 22.2 | 5.24 | 6.06 |
+| v_3 (V) | 0.857 | 0.946 | 0.672 | 1.07 |
+| v_sw (mV) | 58.2 | 2988 | 225 | 35.5 |
+| theta_deg | 116.9 | 155.7 | 151.6 | 89.6 |
+| theta_rf_deg | 19.4 | 24.2 | 19.6 | 18.5 |
+| r_eff (Ω) | 928 | 1045 | 964 | 867 |
+| c_if (pF) | 0.986 | 0.996 | 1.021 | 0.955 |
+| v_lim (V) | 1.18 | 1.21 | 1.28 | 1.13 |
+| v_5 (V) | 0.675 | 0.719 | 0.609 | 0.726 |
+| a_sf | 0.864 | 0.869 | 0.854 | 0.873 |
+| r_out (Ω) | 125 | 129 | 148 | 105 |
+| v_if_dc (V) | 0.634 | 0.541 | 0.562 | 0.711 |
+| cg_transistor_db | 8.43 | 8.60 | 7.76 | 8.61 |
+| cg_model_db | 8.80 | 8.96 | 8.10 | 8.96 |
+| gain_error_db | 0.365 | 0.363 | 0.335 | 0.352 |
+| iip3_model_dbm | +1.68 | +2.20 | +1.35 | +2.10 |
+| p1db_model_dbm | −10.50 | −10.07 | −10.79 | −9.98 |
 
-At ss_cold the held IF current falls to a third with the LO at −12 dBm, while at the other corners it falls by 22% at most. v_sw is therefore large at ss_cold, and g_c rises so that the current at the 0 dBm LO stays the same. At ff_cold the held core hardly compresses at −16 dBm, so v_3 is large and the cubic term does little.
+At ss_cold the held IF current falls to a third with the LO at −12 dBm, while at the other corners it falls by 22% at most. v_sw is therefore large at ss_cold, and g_c rises so that the current at the 0 dBm LO stays the same.
 
 In the same run the transistors gave these IIP3 and P1dB figures, beside the model's above.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| iip3, transistors (dBm) | +2.59 | +4.05 | +0.76 | +3.44 |
-| p1db, transistors (dBm) | −8.78 | −8.11 | −10.12 | −8.39 |
+| iip3, transistors (dBm) | −1.45 | −0.64 | −2.33 | −0.24 |
+| p1db, transistors (dBm) | −10.87 | −10.39 | −11.39 | −10.04 |
 
-At tt the model's IIP3 lies 0.10 dB below the transistors' and its P1dB 0.24 dB above. Runs of the mixer with x, y and the outputs saved showed that nearly all of the transistors' compression is in the IF node, not in the held core or the followers, and v_5 adds what the limiters' tanh leaves of it. The term grows with the fifth power of the node voltage, so it changes the model's IIP3 little. A current driven across x-y with the RF off compresses the node more than the RF does at the same swing, so v_5 is fitted to the core driven through its RF ports. doc/failures.md gives the runs. At ss_cold the free core compresses less than the tanh of v_lim alone, no fifth-order term can take compression away, and the bench leaves v_5 at its default. The model's P1dB there is 2.4 dB above the transistors', and at ss_hot and ff_cold within 0.7 dB. The model's followers are linear, and at ss_cold the outputs sit at 0.27 V, so the follower sinks run close to their VDSAT at the P1dB swing. That is the likeliest cause of the gap, but no run has separated it.
+The model's P1dB lies within 0.6 dB of the transistors' at every corner, but its IIP3 lies 2.3 to 3.7 dB above theirs, so the model's IM3 and the SFDR records below are optimistic by about that much. The cause of the IIP3 gap was not separated. Runs of the mixer with x, y and the outputs saved showed that nearly all of the transistors' compression is in the IF node, not in the held core or the followers, and v_5 adds what the limiters' tanh leaves of it. A current driven across x-y with the RF off compresses the node more than the RF does at the same swing, so v_5 is fitted to the core driven through its RF ports. doc/failures.md gives the runs.
 
 ### Leakage
 
@@ -431,10 +442,10 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 
 signoff/pending lists the blocks not drawn yet and the CI time. Each row there gives its figure.
 
-- CI took 55 min 27 s on a clean clone, against an aim of 30 min. The stepped invariants benches dominate, and doc/ci_time.md gives the CPU time of every bench.
-- Several rows pass with thin margins. The crossings' gain keeps about 0.3 dB at ss_hot_bcs and ff_hot_low, and their IIP3 0.36 dB at ff_cold_wcs. The quadrature IIP3 keeps 0.37 dB at ff_cold. The mixer's saturation keeps 11.2 mV at ss_cold, and 22.4 mV over the 20 seeds at ss_hot.
-- The IF path's 1/f corner is 244 kHz at tt, against an aim of 100 kHz for FMCW beat tones. The injectors set it, and a corner of 100 kHz needs about four times their gate area in the drawn core (doc/failures.md).
-- The stronger injection moved the mixer's worst IIP3 from +0.76 dBm on the earlier circuit to −1.49 dBm and its worst P1dB from −10.12 dBm to −11.23 dBm.
+- CI took 86 min on a clean clone, against an aim of 30 min. The stepped invariants benches dominate, and doc/ci_time.md gives the CPU time of every bench.
+- Several rows pass with thin margins. The crossings' gain keeps 0.27 dB at ss_hot_bcs on the merged netlist and 0.02 dB with the extracted fingers kept apart, and their saturation 15.9 mV at ff_hot_low. The quadrature IIP3 keeps 0.24 dB at ss_hot and 0.36 dB at tt.
+- The IF path's 1/f corner is 246 kHz at tt, against an aim of 100 kHz for FMCW beat tones. The injectors set it, and a corner of 100 kHz needs about four times their gate area in the drawn core (doc/failures.md).
+- The Verilog-A model's IIP3 lies 2.3 to 3.7 dB above the transistors'.
 - The SFDR records run on the model fitted at tt alone, and the transistor curves exist at tt alone, both on the earlier circuit.
 - The quadrature version has no planted fault and no mismatch run.
 - The limiters are single fingers and stand 0.905 µm either side of their centre, and x couples 0.072 fF more than y to gate_n in the extracted core, from no shape that was found.

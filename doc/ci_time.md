@@ -40,14 +40,13 @@ The quadrature invariants run failed after its 290 ns transient, when ngspice fo
 
 ## Each configuration
 
-Each line multiplies the runs that a configuration makes by the CPU time of one timed run. A bench at tt stands for its other corners, except the quadrature p1db, which was timed at tt and ss_cold, and the crossings iip3 at ff_cold_wcs, the one corner where a second pair used to run. It qualified on its first pair in this run. A run of 20 seeds stands for a twentieth of its time a seed. The gain benches of bias, if_buffer, lo_buffer, core and macro run the mixer's gain deck on the same netlists, and those of core_iq and lo_quadrature the quadrature gain deck, so each takes the time of the mixer's or quadrature's gain run. The mismatch configuration's seeds run at ss_hot and ff_cold and are scaled from the mixer's runs at tt without mismatch. Each planted fault is counted as the bench of its row at four corners, which is an upper bound, since a fault run may stop at the first corner that fails.
+Each line multiplies the runs that a configuration makes by the CPU time of one timed run. A bench at tt stands for its other corners, except the crossings iip3 at ff_cold_wcs, the one corner where a second pair used to run. It qualified on its first pair in this run. The schematic configuration's iip3 runs are scaled from the mixer's iip3 at tt, since no run of that configuration was timed. A run of 20 seeds stands for a twentieth of its time a seed. The gain benches of bias, if_buffer, lo_buffer, core and macro run the mixer's gain deck on the same netlists, and those of core_iq and lo_quadrature the quadrature gain deck, so each takes the time of the mixer's or quadrature's gain run. The mismatch configuration's seeds run at ss_hot and ff_cold and are scaled from the mixer's runs at tt without mismatch. Each planted fault is counted as the bench of its row at four corners, which is an upper bound, since a fault run may stop at the first corner that fails.
 
 | configuration | bench | runs | CPU s a run | from | CPU s |
 |---|---|---|---|---|---|
 | mixer | convert | 4 | 32 | mixer convert tt | 126 |
 | mixer | gain | 4 | 31 | mixer gain tt | 124 |
 | mixer | iip3 | 4 | 137 | mixer iip3 tt | 548 |
-| mixer | p1db | 4 | 180 | mixer p1db tt | 718 |
 | mixer | power | 1 | 30 | mixer power tt | 30 |
 | mixer | feedthrough | 20 | 12 | mixer feedthrough tt | 232 |
 | mixer | invariants | 4 | 124 | mixer invariants tt | 496 |
@@ -63,8 +62,6 @@ Each line multiplies the runs that a configuration makes by the CPU time of one 
 | quadrature | invariants | 4 | 220 | quadrature invariants tt, exit 1 | 882 |
 | quadrature | loopgain | 4 | 3 | quadrature loopgain tt | 13 |
 | quadrature | iip3 | 4 | 308 | quadrature iip3 tt | 1232 |
-| quadrature | p1db at tt, ss_hot, ff_cold | 3 | 484 | quadrature p1db tt | 1451 |
-| quadrature | p1db at ss_cold | 1 | 351 | quadrature p1db ss_cold | 351 |
 | quadrature | startup | 4 | 223 | quadrature startup tt | 891 |
 | quadrature | feedthrough | 20 | 32 | quadrature feedthrough tt | 644 |
 | mismatch | gain | 20 | 31 | mixer gain tt | 620 |
@@ -74,6 +71,7 @@ Each line multiplies the runs that a configuration makes by the CPU time of one 
 | crossings | iip3 but ff_cold_wcs | 3 | 137 | mixer iip3 tt | 411 |
 | crossings | iip3 at ff_cold_wcs | 1 | 129 | crossings iip3 ff_cold_wcs | 129 |
 | crossings | invariants | 4 | 124 | mixer invariants tt | 496 |
+| schematic | iip3 | 7 | 137 | mixer iip3 tt | 960 |
 | core | gain | 4 | 31 | mixer gain tt | 124 |
 | macro | gain | 4 | 31 | mixer gain tt | 124 |
 | macro | feedthrough | 20 | 12 | mixer feedthrough tt | 232 |
@@ -85,10 +83,11 @@ Each line multiplies the runs that a configuration makes by the CPU time of one 
 
 | configuration | CPU s | CPU min |
 |---|---|---|
-| quadrature | 5774 | 96.2 |
-| mixer | 4475 | 74.6 |
+| quadrature | 3972 | 66.2 |
+| mixer | 3756 | 62.6 |
 | mismatch | 3150 | 52.5 |
 | crossings | 1160 | 19.3 |
+| schematic | 960 | 16.0 |
 | macro | 356 | 5.9 |
 | core_iq | 310 | 5.2 |
 | lo_quadrature | 310 | 5.2 |
@@ -96,44 +95,48 @@ Each line multiplies the runs that a configuration makes by the CPU time of one 
 | bias | 124 | 2.1 |
 | if_buffer | 124 | 2.1 |
 | lo_buffer | 124 | 2.1 |
-| sum | 16031 | 267.2 |
+| sum | 14470 | 241.2 |
 
 ## What dominates
 
-The quadrature configuration takes the most, then the mixer's and the mismatch run. Six benches take 55% of the sum: the mismatch invariants over 20 seeds (2478 s), the quadrature p1db (1802 s over four corners), the mixer's model bench with its planted fault (1516 s), the quadrature iip3 (1232 s), the quadrature startup (891 s) and the quadrature invariants (882 s). The longest single runs are the quadrature p1db at tt (484 s), its iip3 (308 s) and its startup (223 s), and a lane can finish no sooner than its longest run.
+The quadrature configuration takes the most, then the mixer's and the mismatch run. Six benches take 55% of the sum: the mismatch invariants over 20 seeds (2478 s), the mixer's model bench with its planted fault (1516 s), the quadrature iip3 (1232 s), the schematic configuration's iip3 over seven corners (960 s), the quadrature startup (891 s) and the quadrature invariants (882 s). The longest single runs are the quadrature iip3 at tt (308 s), its startup (223 s) and its invariants (220 s), and a lane can finish no sooner than its longest run.
 
-The sum of 16031 CPU seconds is 33.4 minutes on 8 fully used cores, so no plan of lanes brings the signoff target under 30 minutes with these benches, even before the steps that were not timed.
+The sum of 14470 CPU seconds is 30.1 minutes on 8 fully used cores, so no plan of lanes brings the signoff target under 30 minutes with these benches, even before the steps that were not timed.
 
-The staged quadrature p1db costs 163 s more than the single staircase at tt and 121 s more at ss_cold. The shorter feedthrough benches save 349 s in each of mixer and macro and 1150 s in the quadrature configuration.
+The shorter feedthrough benches save 349 s in each of mixer and macro and 1150 s in the quadrature configuration. The P1dB rows now read the compression point of the invariants bench, which removed the p1db benches, 718 s of the mixer's configuration and 1802 s of the quadrature's.
 
 ## What was not timed
 
 - The DRC, LVS and extraction of signoff/core.toml, and its two planted faults, one of which rebuilds the layout with `make layout` and runs `make rules`.
 - The copying of the project for each planted fault, and the `make model` of locm_replica_on_vss.
 - The steps of `make test` before the signoff target: `make tables`, the pytest run, `make layout` and `make rules`.
-- Any corner but tt for the benches other than the quadrature p1db and the crossings iip3.
+- Any corner but tt for the benches other than the crossings iip3.
+- Any run of signoff/schematic.toml.
 - The mismatch benches at their own corners, ss_hot and ff_cold.
 
 ## What the configurations run now
 
-signoff/quadrature.toml runs the staged p1db bench, timed above on commit fa7bfba, since at ss_cold the 120 µm quad compresses beyond the single staircase's last level of −6 dBm. The invariants benches now step their bursts from −14 dBm up to each corner's compression point, which the runs above predate, so their rows in the table are low. In the clean-clone run of commit b278c39 the quadrature invariants bench took 25 to 46 minutes a corner, and the 20 seeds of the mismatch configuration's invariants most of its 40 minutes.
+No configuration runs a p1db bench, since the P1dB rows read the invariants bench's compression point. The invariants benches now step their bursts from −14 dBm up to each corner's compression point, which the runs above predate, so their rows in the table are low. In the clean-clone run of commit b278c39 the quadrature invariants bench took 25 to 46 minutes a corner, and the 20 seeds of the mismatch configuration's invariants most of its 40 minutes.
 
-## The clean-clone run on commit 0d41033
+## The clean-clone run on commit 99a31d7
 
-Every configuration now runs with a truncation-error tolerance of 20, which made the timed benches at tt about 25 to 33% faster without moving their figures (doc/failures.md). The clean-clone run of `bash .ci/run` on commit 0d41033, with an empty HOME on 8 cores, took 55 min 27 s and passed. The table gives each configuration's wall time in its lane.
+Every configuration runs with a truncation-error tolerance of 20, which made the timed benches at tt about 25 to 33% faster without moving their figures (doc/failures.md). The clean-clone run of `bash .ci/run` on commit 99a31d7, with an empty HOME on 8 cores, took 86 min (5159 s) and passed. The table gives each configuration's wall time in its lane.
 
 | configuration | wall time |
 |---|---|
-| quadrature | 1892 s |
-| mismatch | 1673 s |
-| mixer | 1611 s |
-| crossings | 701 s |
-| lo_quadrature | 72 s |
-| core_iq | 74 s |
-| macro | 61 s |
-| core | 41 s |
-| lo_buffer | 34 s |
-| if_buffer | 33 s |
-| bias | 32 s |
+| mismatch | 2690 s |
+| mixer | 2583 s |
+| quadrature | 2501 s |
+| crossings | 1026 s |
+| schematic | 365 s |
+| core_iq | 140 s |
+| lo_quadrature | 131 s |
+| macro | 109 s |
+| core | 74 s |
+| if_buffer | 52 s |
+| bias | 50 s |
+| lo_buffer | 48 s |
+
+The clean-clone run of commit 0d41033 took 55 min 27 s, with 1892 s for the quadrature configuration, 1673 s for the mismatch run and 1611 s for the mixer's. The three long configurations took 32 to 61% longer in this run, although it no longer runs the p1db benches and its invariants benches ran no more bursts at the slow corners. The cause was not separated.
 
 The aim of 30 minutes is not met. The quadrature, mismatch and mixer runs alone take longer than 30 minutes in two lanes, and their stepped invariants benches take most of their time.

@@ -112,13 +112,13 @@ The earlier compression costs linearity, and the IIP3 row keeps about 1 dB at ff
 | p1db | −12.017 dBm | −7.647 dBm | −12.438 dBm | −12.137 dBm |
 | loop_gain | 0.274 | 0.216 | 0.282 | 0.275 |
 
-The quadrature version shares bias.spice with the mixer, whose v_locm level and injection sink then changed to restore the mixer's gain at the crossings. In the clean-clone CI run of commit 0d41033, which holds that bias, the invariants bench gave the figures below, and the README's Results section gives every row of that run.
+The quadrature version shares bias.spice with the mixer. Its v_locm level and injection sink changed to restore the mixer's gain at the crossings, and later its injection replica moved onto a resistor tap to hold the mixer's IIP3 at the fast hot corners. In the clean-clone CI run of commit 99a31d7, which holds that bias, the invariants bench gave the figures below, and the README's Results section gives every row of that run.
 
 | corner | compression | saturation | set by | follower sinks |
 |---|---|---|---|---|
-| tt | −12.19 dBm | 135.1 mV | transconductors | 309.2 mV |
-| ss_cold | −8.62 dBm | 27.9 mV | transconductors, with the quad at 78.4 mV | 109.0 mV |
-| ss_hot | −12.36 dBm | 96.9 mV | quad | 224.6 mV |
-| ff_cold | −12.61 dBm | 121.2 mV | transconductors | 418.0 mV |
+| tt | −12.35 dBm | 137.3 mV | transconductors | 320.2 mV |
+| ss_cold | −12.14 dBm | 90.5 mV | transconductors, with the quad at 218.2 mV | 241.6 mV |
+| ss_hot | −12.62 dBm | 115.9 mV | quad | 243.1 mV |
+| ff_cold | −11.76 dBm | 107.9 mV | transconductors | 391.9 mV |
 
-The higher v_locm cost the IIP3 row part of its margin. The run gave −3.64 dBm at ff_cold and −2.86 dBm at tt, so the row keeps 0.37 dB at ff_cold.
+The stronger injection at the slow corners moved ss_cold's compression from −8.62 dBm to −12.14 dBm and cost the IIP3 row part of its margin. The run gave −3.76 dBm at ss_hot and −3.64 dBm at tt, so the row keeps 0.24 dB at ss_hot.
