@@ -85,7 +85,7 @@ The 20 seeds at ss_hot keep at least 35.2 mV, against 55.4 mV without mismatch, 
 | saturation_crossings | ≥ 0 mV | 75.6 mV | 58.5 mV | 15.9 mV | 122.3 mV |
 | iip3_crossings | ≥ −4 dBm | −1.51 dBm | +0.33 dBm | −2.03 dBm | −0.73 dBm |
 
-The bcs capacitor corner shrinks every cap_cmim of the LO divider while the quad's gate capacitance stays, so the swing at the quad gates falls at ss_hot_bcs and ff_hot_low. With the divider's 16 µm shunt the gain there had fallen to 4.78 dB and 5.10 dB in the clean-clone run of commit b278c39. The shunt is now 13 µm, and the gates swing 0.101 V peak at ff_hot_low and 0.105 V at ss_hot_bcs. The v_locm level carries the Widlar current less a plain copy of ibias, so v_locm no longer falls with bcs resistors at the cold slow corner, and a quarter of the injection sink's current is a plain copy of ibias (doc/failures.md). ss_hot_bcs keeps 0.27 dB of gain margin on the merged netlist. With the extracted fingers kept apart (build/extracted/core.spice in place of the merged netlist, one `signoff sim` gain run a corner) it gave 6.018 dB, and ff_hot_low 6.380 dB, so ss_hot_bcs keeps only 0.02 dB there. At ff_hot_low the conducting quad device keeps 15.9 mV at the compression point of −10.89 dBm.
+The bcs capacitor corner shrinks every cap_cmim of the LO divider while the quad's gate capacitance stays, so the swing at the quad gates falls at ss_hot_bcs and ff_hot_low. With the divider's 16 µm shunt the gain there had fallen to 4.78 dB and 5.10 dB in the clean-clone run of commit b278c39. The shunt is now 13 µm, and the gates swing 0.101 V peak at ff_hot_low and 0.105 V at ss_hot_bcs. The v_locm level carries the Widlar current less a plain copy of ibias, so v_locm no longer falls with bcs resistors at the cold slow corner, and a quarter of the injection sink's current is a plain copy of ibias (doc/failures.md). ss_hot_bcs keeps 0.27 dB of gain margin on the merged netlist. With the extracted fingers kept apart (build/extracted/core.spice in place of the merged netlist, one `signoff sim` gain run a corner on commit 99a31d7, with a scratch configuration that is not in the project) it gave 6.018 dB, and ff_hot_low 6.380 dB, so ss_hot_bcs keeps only 0.02 dB there. At ff_hot_low the conducting quad device keeps 15.9 mV at the compression point of −10.89 dBm.
 
 ff_hot_low is ff at 85 °C and 1.14 V with bcs resistors, and ff_cold_wcs is ff at −20 °C and 1.26 V with wcs resistors. doc/crossings.md holds every bench at the four crossings from `make crossings`, on an earlier circuit.
 
@@ -97,7 +97,7 @@ The specification holds IIP3 at every corner on schematic transistors. This conf
 |---|---|---|---|---|---|---|---|---|
 | iip3_schematic | ≥ −4 dBm | −1.89 dBm | −1.05 dBm | −2.85 dBm | −0.59 dBm | −2.21 dBm | −2.76 dBm | −1.36 dBm |
 
-Every corner qualified on its first pair, with slopes of 2.95 to 3.18. The injection replica's gate sits on a tap to v_inj, vdd and vss, which takes injection away at the fast corners and at a high supply, so the injector on the rising node keeps its VSD there. With the replica on its drain the three fast corners gave −4.12, −4.81 and −4.39 dBm (doc/failures.md).
+Every corner qualified on its first pair, with slopes of 2.95 to 3.18. The injection replica's gate sits on a tap to v_inj, vdd and vss, which lowers the injected share at the fast corners, so the injector on the rising node keeps its VSD there. With the replica on its drain, on commit 2bff54a, the three fast corners gave −4.12, −4.81 and −4.39 dBm (doc/failures.md).
 
 ### Blocks not drawn yet
 
@@ -188,7 +188,7 @@ Each device is sized from the gm/ID tables in sizing/tables/, which sizing/gmid.
 
 Gnode is above the plan's aim because the crossings at 85 °C with bcs resistors set the floor of the gain window (C1 in doc/design_review.rst). At the locked corners it spans 2.95 (ss_hot) to 3.18 (ss_cold), and VRL spans 0.192 V (ss_cold) to 0.221 V (ss_hot), within the plan's ±40 mV, so v_inj needs no servo.
 
-The bias references are built for matching. The transconductor reference is eight fingers of the transconductor's own 1 µm finger, the v_inj sink a long-channel mirror of a plain copy of ibias and three times as much of the Widlar current, and the v_locm and vb_sf replicas are twice their first size. The v_locm level is an rppd that carries the Widlar current less a plain copy of ibias, so v_locm stays within 8 mV between wcs and bcs resistors at the cold slow corner. The LO peak at the quad gates is 0.12 V at tt rather than the plan's 0.20 V. The 120 µm quad switches at that swing, since its overdrive at full current is 0.07 V, and the low gate level keeps the conducting device saturated up to compression. The injectors carry 0.44 of the core current at tt rather than the plan's quarter, which lowers VRL and lifts the IF nodes (a scratch transient of the schematic mixer with the LO running, averaged over 50 ns and not kept in the project). doc/failures.md records each step.
+The bias references are built for matching. The transconductor reference is eight fingers of the transconductor's own 1 µm finger, the v_inj sink a long-channel mirror of a plain copy of ibias and three times as much of the Widlar current, and the v_locm and vb_sf replicas are twice their first size. The v_locm level is an rppd that carries the Widlar current less a plain copy of ibias, so v_locm stays within 8 mV between wcs and bcs resistors at the cold slow corner. The LO peak at the quad gates is 0.12 V at tt rather than the plan's 0.20 V. The 120 µm quad switches at that swing, since its overdrive at full current is 0.07 V, and the low gate level keeps the conducting device saturated up to compression. The injectors carry 0.44 of the core current at tt rather than the plan's quarter, which lowers VRL and lifts the IF nodes (a scratch transient of the schematic mixer on the bias of commit 99a31d7 with the LO running, averaged over 50 ns and not kept in the project). doc/failures.md records each step.
 
 ## Layout
 
@@ -446,6 +446,7 @@ signoff/pending lists the blocks not drawn yet and the CI time. Each row there g
 - Several rows pass with thin margins. The crossings' gain keeps 0.27 dB at ss_hot_bcs on the merged netlist and 0.02 dB with the extracted fingers kept apart, and their saturation 15.9 mV at ff_hot_low. The quadrature IIP3 keeps 0.24 dB at ss_hot and 0.36 dB at tt.
 - The IF path's 1/f corner is 246 kHz at tt, against an aim of 100 kHz for FMCW beat tones. The injectors set it, and a corner of 100 kHz needs about four times their gate area in the drawn core (doc/failures.md).
 - The Verilog-A model's IIP3 lies 2.3 to 3.7 dB above the transistors'.
+- The quadrature's P1dB from the invariants bench lies 0.08 to 0.18 dB later than its former p1db bench put it, against the plan's 0.05 dB (doc/ci_time.md). The mixer's agrees within 0.04 dB.
 - The SFDR records run on the model fitted at tt alone, and the transistor curves exist at tt alone, both on the earlier circuit.
 - The quadrature version has no planted fault and no mismatch run.
 - The limiters are single fingers and stand 0.905 µm either side of their centre, and x couples 0.072 fF more than y to gate_n in the extracted core, from no shape that was found.

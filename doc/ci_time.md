@@ -101,7 +101,7 @@ Each line multiplies the runs that a configuration makes by the CPU time of one 
 
 The quadrature configuration takes the most, then the mixer's and the mismatch run. Six benches take 55% of the sum: the mismatch invariants over 20 seeds (2478 s), the mixer's model bench with its planted fault (1516 s), the quadrature iip3 (1232 s), the schematic configuration's iip3 over seven corners (960 s), the quadrature startup (891 s) and the quadrature invariants (882 s). The longest single runs are the quadrature iip3 at tt (308 s), its startup (223 s) and its invariants (220 s), and a lane can finish no sooner than its longest run.
 
-The sum of 14470 CPU seconds is 30.1 minutes on 8 fully used cores, so no plan of lanes brings the signoff target under 30 minutes with these benches, even before the steps that were not timed.
+The sum of 14470 CPU seconds is 4.0 CPU hours, against the plan's budget of 3.5 CPU hours for the signoff target, and 30.1 minutes on 8 fully used cores, so no plan of lanes brings the signoff target under 30 minutes with these benches, even before the steps that were not timed. The budget is not met.
 
 The shorter feedthrough benches save 349 s in each of mixer and macro and 1150 s in the quadrature configuration. The P1dB rows now read the compression point of the invariants bench, which removed the p1db benches, 718 s of the mixer's configuration and 1802 s of the quadrature's.
 
@@ -116,7 +116,18 @@ The shorter feedthrough benches save 349 s in each of mixer and macro and 1150 s
 
 ## What the configurations run now
 
-No configuration runs a p1db bench, since the P1dB rows read the invariants bench's compression point. The invariants benches now step their bursts from −14 dBm up to each corner's compression point, which the runs above predate, so their rows in the table are low. In the clean-clone run of commit b278c39 the quadrature invariants bench took 25 to 46 minutes a corner, and the 20 seeds of the mismatch configuration's invariants most of its 40 minutes.
+No configuration runs a p1db bench, since the P1dB rows read the invariants bench's compression point. The plan asks that point to lie within 0.05 dB of the old p1db bench at the four corners. The table compares the P1dB rows of the clean-clone run of commit 99a31d7 with the p1db benches of commit 2bff54a, run with `signoff sim` on a copy of commit 99a31d7 under that commit's configurations and limits.
+
+| corner | mixer, invariants | mixer, p1db bench | quadrature, invariants | quadrature, p1db bench |
+|---|---|---|---|---|
+| tt | −10.869 dBm | −10.875 dBm | −12.347 dBm | −12.487 dBm |
+| ss_cold | −10.393 dBm | −10.430 dBm | −12.136 dBm | −12.316 dBm |
+| ss_hot | −11.389 dBm | −11.393 dBm | −12.618 dBm | −12.698 dBm |
+| ff_cold | −10.041 dBm | −10.078 dBm | −11.756 dBm | −11.854 dBm |
+
+The mixer's points agree within 0.04 dB. The quadrature's invariants bench puts the point 0.08 to 0.18 dB later than its p1db bench did, so it misses the plan's 0.05 dB, and the cause was not separated. The quadrature's P1dB row keeps at least 1.38 dB of margin on either bench.
+
+The invariants benches now step their bursts from −14 dBm up to each corner's compression point, which the runs above predate, so their rows in the table are low. In the clean-clone run of commit b278c39 the quadrature invariants bench took 25 to 46 minutes a corner, and the 20 seeds of the mismatch configuration's invariants most of its 40 minutes.
 
 ## The clean-clone run on commit 99a31d7
 

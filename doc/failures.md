@@ -296,6 +296,6 @@ The first attempt widened the replica to 37.5 µm and raised the sink, so that t
 
 The second gave the replica a copy of the gate network. Its gate sat on a divider of 4 RB to v_inj and 4 RC to a level that an 83 µm rppd from vdd held about 0.21 V below vdd, so the replica saw an injector's offset, and the current ratio stayed within 4% over the corners. Every fast corner then met the row, but the hot corners at 1.14 V now compressed later, at −10.53 dBm at ss_hot against −11.10 dBm, and the conducting quad device kept 17.5 mV there and 8.7 mV at ff_hot_low. The 20 mismatch seeds at ss_hot had taken 15.7 mV from its margin, so this design was dropped.
 
-The two hot corners differ in supply alone, so the third attempt made the injection fall as the supply rises. The replica's gate sits on a tap of three resistors, 19.6 µm to v_inj, 60 µm to vdd and 134 µm to vss. Its return to vss takes about 12 mV of VSG from the injectors for each 0.1 V of supply, and the tap follows VSG less than an injector's gate does, which adds injection at the slow corners. Injection rose at ss_cold and ss_hot and fell at the fast corners, so the slow corners compress earlier with the quad further from its edge. The table's last row ran with a 63 µm top resistor and a 32 µm source of the Widlar share. The kept design has a 60 µm top resistor and a 30 µm source in six 5 µm fingers, which together carry slightly less injection.
+The two hot corners differ in supply alone, so the third attempt made the injected share fall as the supply rises. The replica's gate sits on a tap of three resistors, 19.6 µm to v_inj, 60 µm to vdd and 134 µm to vss. Its return to vss takes about 12 mV of VSG from the injectors for each 0.1 V of supply, and the tap follows VSG less than an injector's gate does, which adds injection at the slow corners. Injection rose at ss_cold and ss_hot and fell at the fast corners, so the slow corners compress earlier with the quad further from its edge. The table's last row ran with a 63 µm top resistor and a 32 µm source of the Widlar share. The kept design has a 60 µm top resistor and a 30 µm source in six 5 µm fingers, which together carry slightly less injection.
 
 The clean-clone CI run of commit 99a31d7, which holds the kept design, met every row. On schematic transistors the IIP3 was −2.21 dBm at ff_hot_high, −2.76 dBm at ff_hot_high_wcs, −1.36 dBm at ff_cold_wcs and −2.85 dBm at ss_hot, the least. The mixer's saturation margin was least at ss_hot, 55.4 mV, and 35.2 mV over the 20 seeds there, against 38.1 and 22.4 mV before. The quadrature version shares the bias, and its IIP3 fell to −3.76 dBm at ss_hot and −3.64 dBm at tt. The gain at ss_hot_bcs fell from 6.305 to 6.267 dB on the merged netlist. With the extracted fingers kept apart, one `signoff sim` gain run a corner gave 6.055 dB at ss_hot_bcs and 6.148 dB at ff_hot_low on commit 2bff54a, and 6.018 and 6.380 dB on the kept design, so ss_hot_bcs keeps only 0.02 dB there. The resistive-load advantage, a stretch row, moved from 3.98 to 3.96 dB.
