@@ -380,3 +380,24 @@ are its findings.
      - Fails a binding row.
      - Replica gate on a tap to v_inj, vdd and vss.
      - iip3_schematic in signoff/schematic.toml.
+
+Review of the sign-off of commit 6c13027
+----------------------------------------
+
+A review of the documents of commit 6c13027 found M3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - M3
+     - The datasheet gave the least schematic IIP3 over all conditions,
+       but fast transistors at 1.14 V, 85 C were never run there.
+     - Overstates the design.
+     - The documents name the seven corners run.
+     - None.

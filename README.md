@@ -91,7 +91,7 @@ ff_hot_low is ff at 85 °C and 1.14 V with bcs resistors, and ff_cold_wcs is ff 
 
 ### Schematic transistors (signoff/schematic.toml)
 
-The specification holds IIP3 at every corner on schematic transistors. This configuration runs the iip3 bench on the whole mixer as schematics, the core included, at the four locked corners and at the fast corners where the injectors have the least headroom. ff_hot_high is ff at 85 °C and 1.26 V with bcs passives, and ff_hot_high_wcs the same with wcs passives. The core's schematic has junction areas but no wire loads.
+The specification holds IIP3 at every corner on schematic transistors. This configuration runs the iip3 bench on the whole mixer as schematics, the core included, at the four locked corners and at three fast corners at 1.26 V. ff_hot_high is ff at 85 °C and 1.26 V with bcs passives, ff_hot_high_wcs the same with wcs passives, and ff_cold_wcs ff at −20 °C and 1.26 V with wcs passives. Fast transistors at 1.14 V were not run on schematic transistors. The core's schematic has junction areas but no wire loads.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot_high | ff_hot_high_wcs | ff_cold_wcs |
 |---|---|---|---|---|---|---|---|---|

@@ -66,7 +66,7 @@ The figures below come from the clean-clone CI run of commit 99a31d7, with the c
 
 Each minimum and maximum of an impedance column is taken element by element, so a pair such as 4.65 ∥ 64.5 was not seen together at one corner. The saturation margin is least at ss_hot, where the conducting quad device keeps 55.4 mV at −11.39 dBm, that corner's compression point. The IIP3 bench refuses a figure whose IM3 slope lies outside 2.6 to 3.4 or whose products stand less than 20 dB above the single tone's leak. It took −32 and −27 dBm at every corner, with slopes of 2.96 to 3.08 on the extracted core.
 
-The least IIP3 over the operating conditions is −2.85 dBm, on schematic transistors at ss_hot (1.14 V, 85 °C, wcs passives). On schematic transistors the fast corners at 1.26 V and 85 °C give −2.21 dBm with bcs passives and −2.76 dBm with wcs passives, and ff_cold_wcs gives −1.36 dBm (signoff/schematic.toml). On the extracted core the least is −2.33 dBm at ss_hot among the sign-off corners and −2.03 dBm at ff_hot_low (1.14 V, 85 °C, bcs) among the crossings.
+On schematic transistors the mixer was run at the seven corners of signoff/schematic.toml, and the least IIP3 among them is −2.85 dBm at ss_hot (1.14 V, 85 °C, wcs passives). Of those corners, the fast corners at 1.26 V and 85 °C give −2.21 dBm with bcs passives and −2.76 dBm with wcs passives, and ff_cold_wcs gives −1.36 dBm. Fast transistors at 1.14 V and 85 °C were not run on schematic transistors, so this least figure does not cover them. On the extracted core the least is −2.33 dBm at ss_hot among the sign-off corners and −2.03 dBm at ff_hot_low (1.14 V, 85 °C, bcs) among the crossings.
 
 ## Untrimmed IF offset
 
